@@ -3,32 +3,41 @@
 # ---------------------------------------------------------------------------
 
 PYTHON  ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF ?= signoff
 CONFIG  := signoff/amber_ref.toml
 SIM     := build/sim
 
-.PHONY: sim wake drift test signoff cells plots clean
+.PHONY: sim wake drift test signoff crossings cells layout plots clean
 
 # whole circuit at tt: wake with its EN-low pulses, then the drift sweep
 sim: wake drift
 
-wake:
+wake: layout
 	$(SIGNOFF) sim $(CONFIG) wake --corner tt --out $(SIM)/wake
 
-drift:
-	$(SIGNOFF) sim $(CONFIG) drift --corner tt --out $(SIM)/drift
+drift: layout
+	$(SIGNOFF) sim $(CONFIG) drift --corner tt --samples 0 --out $(SIM)/drift
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	$(SIGNOFF) run $(CONFIG)
+
+# shortest benches at the crossing corners, outside CI
+crossings: layout
+	$(PYTHON) benches/crossings.py
 
 # generated netlists
 cells: cells/res_array.sp
 
 cells/res_array.sp: cells/gen_res_array.py
 	$(PYTHON) cells/gen_res_array.py
+
+# drawn arrays, into build/gds
+layout:
+	$(KLAYOUT_PYTHON) layout/draw_core.py
 
 # datasheet curves from the last sign-off run (needs matplotlib)
 plots:

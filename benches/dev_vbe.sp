@@ -18,7 +18,7 @@ ebeta bb 0 cb 0 1
 xbeta cb bb 0 0 npn13G2 Nx=1
 
 * BJT2 at VCB = 0, constant current through rppd
-bbjt2 0 c2 i = {19n / rppd_drift(temper - 27)}
+bbjt2 0 c2 i = {18.2n / rppd_drift(temper - 27)}
 ecb   b2 0 c2 0 1
 xbjt2 c2 b2 0 0 npn13G2 Nx=1
 

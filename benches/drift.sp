@@ -5,10 +5,11 @@ drift: VREF over -40 to 125 C, box drift
 .include cells/amber_ref.sp
 
 * supply and enable, real source impedances
+* EN holds its dc value in the sweep; the wakes start from EN low.
 VSUP  sup  0    {vdd}
 RSUP  sup  vdd  10
 CSUP  vdd  0    100p
-VENS  ens  0    {vdd}
+VENS  ens  0    dc {vdd} pulse(0 {vdd} 1u 10n 10n 1 2)
 REN   ens  en   1k
 
 XDUT  vdd 0 en vref amber_ref
@@ -18,7 +19,31 @@ CL    vref 0    2p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-dc temp -40 125 5
-wrdata drift.txt v(vref)
+
+* sweeps from 25 C, up and down
+* The high-impedance nodes need abstol=1e-14, or the points alternate between
+* two unconverged solutions under mismatch. A reltol below 1e-4 makes the
+* operating point fail in some samples, and so does a start at either end of
+* the range, so both sweeps start at 25 C.
+option reltol=1e-4 vntol=1e-6 abstol=1e-14
+dc temp 25 125 5
+wrdata drift_hot.txt v(vref)
+dc temp 25 -40 -5
+wrdata drift_cold.txt v(vref)
+
+* wakes at fixed temperature, the check on the sweep
+* Trapezoidal steps stall in QY's thermal node on the EN edge at slow and 3.6 V.
+option reltol=1e-4 vntol=1e-6 abstol=1e-12 method=gear
+alter @vens[dc] = 0
+save v(vref)
+option temp=-40
+tran 20n 25u
+wrdata wake_m40.txt v(vref)
+option temp=27
+tran 20n 25u
+wrdata wake_27.txt v(vref)
+option temp=125
+tran 20n 25u
+wrdata wake_125.txt v(vref)
 .endc
 .end

@@ -4,8 +4,10 @@
 # -----------------------------------------------------------------------------
 
 import argparse
+import importlib.util
 import math
 import os
+import re
 import sys
 from typing import NamedTuple
 
@@ -18,6 +20,7 @@ import numpy as np
 SETTLED_BAND   = 0.002      # window must stay within +/-0.2% of its mean
 WAKE_BAND      = 0.01       # wake ends on the last exit from +/-1%
 WAKE_WINDOW    = 2e-6       # s, window of the final value
+SUPPLY_RETURN  = 0.95       # VDD is back at 95% of its final value
 QUIET_FRACTION = 0.25       # last part of an EN interval averaged for IDD
 TEMP_LOW       = -40.0      # C
 TEMP_HIGH      = 125.0      # C
@@ -25,6 +28,10 @@ TEMP_ROOM      = 27.0       # C
 NOISE_SPOT     = 1e3        # Hz
 PSRR_SPOTS     = {"psrr_100hz_db": 100.0, "psrr_1k_db": 1e3}
 TEMP_SCALES    = ("temp-sweep", "temp", "temperature")
+DRIFT_SWEEPS   = ("drift_hot.txt", "drift_cold.txt")
+CHECK_WAKES    = {"wake_m40.txt": -40.0, "wake_27.txt": 27.0, "wake_125.txt": 125.0}
+CHECK_WINDOW   = 4e-6       # s, settled end of each check wake
+SWEEP_MATCH    = 5e-5       # V, sweeps that share a point must agree
 
 
 class MeasureError(Exception):
@@ -132,20 +139,23 @@ def average(time, value, start, stop):
     return float(np.trapezoid(values, points) / (stop - start))
 
 
+def crossings(time, signal, level):
+    """Rising and falling crossings of one level, times interpolated."""
+    above = signal >= level
+    rising, falling = [], []
+    for k in np.flatnonzero(above[1:] != above[:-1]):
+        fraction = (level - signal[k]) / (signal[k + 1] - signal[k])
+        crossing = float(time[k] + fraction * (time[k + 1] - time[k]))
+        (rising if above[k + 1] else falling).append(crossing)
+    return rising, falling, bool(above[0])
+
+
 def enable_edges(time, enable):
     """Rising and falling 50% crossings of EN, times interpolated."""
     high, low = float(np.max(enable)), float(np.min(enable))
     if high - low <= 0.1 * max(abs(high), abs(low)):
         raise MeasureError("EN has no real edges")
-    middle = 0.5 * (high + low)
-
-    above = enable >= middle
-    rising, falling = [], []
-    for k in np.flatnonzero(above[1:] != above[:-1]):
-        fraction = (middle - enable[k]) / (enable[k + 1] - enable[k])
-        crossing = float(time[k] + fraction * (time[k + 1] - time[k]))
-        (rising if above[k + 1] else falling).append(crossing)
-    return rising, falling, bool(above[0])
+    return crossings(time, enable, 0.5 * (high + low))
 
 
 def enable_intervals(time, enable):
@@ -176,19 +186,54 @@ def log_interpolate(frequency, value, at, what):
 # -----------------------------------------------------------------------------
 
 class Wake(NamedTuple):
-    edge: float         # s, EN rising through 50%
+    edge: float         # s, EN rising through 50%, or VDD back
     final: float        # V, VREF averaged over the window
     time: float         # s, last exit from the band after the edge
+
+
+def settling(time, vref, edge, stop, window, label):
+    """Final value and last band exit of VREF between an edge and `stop`.
+
+    The final value is the VREF mean over the last `window` seconds before
+    `stop`, which must hold within SETTLED_BAND. The time is that of the
+    last exit of VREF from the WAKE_BAND before the window, counted from
+    the edge, and is zero when VREF never left the band.
+    """
+    settle = stop - window
+
+    # final value
+    final = average(time, vref, settle, stop)
+    if final == 0:
+        raise MeasureError(f"{label}: final VREF is zero")
+    inside = (time > settle) & (time < stop)
+    held = np.concatenate(([np.interp(settle, time, vref)], vref[inside],
+                           [np.interp(stop, time, vref)]))
+    if np.max(np.abs(held - final)) > SETTLED_BAND * abs(final):
+        raise MeasureError(f"{label}: VREF not settled within "
+                           f"{SETTLED_BAND:.1%} over the last {window * 1e6:.3g} us")
+
+    # last exit from the band
+    inside = (time > edge) & (time < settle)
+    points = np.concatenate(([edge], time[inside], [settle]))
+    values = np.concatenate(([np.interp(edge, time, vref)], vref[inside],
+                             [np.interp(settle, time, vref)]))
+    band = WAKE_BAND * abs(final)
+    outside = np.flatnonzero(np.abs(values - final) > band)
+    if outside.size == 0:
+        return Wake(edge, final, 0.0)
+    k = int(outside[-1])
+    level = final + band if values[k] > final else final - band
+    fraction = (level - values[k]) / (values[k + 1] - values[k])
+    exit_time = points[k] + fraction * (points[k + 1] - points[k])
+    return Wake(edge, final, float(exit_time - edge))
 
 
 def wake_times(time, enable, vref, window=WAKE_WINDOW):
     """Wake of VREF after every rising EN edge.
 
     The segment of an edge runs to the next falling EN crossing or the end
-    of the record. Its final value is the VREF mean over the last `window`
-    seconds, which must hold within SETTLED_BAND. The wake time is the last
-    exit of VREF from the WAKE_BAND before the window, after the overshoot,
-    and is zero when VREF never left the band.
+    of the record, and is timed by `settling`, so the wake time is the last
+    exit from the band after the overshoot.
     """
     require_rising(time, "time", strict=False)
     if window <= 0:
@@ -197,45 +242,50 @@ def wake_times(time, enable, vref, window=WAKE_WINDOW):
     if not rising:
         raise MeasureError("EN never rises")
 
-    wakes = []
+    return segments(time, vref, rising, falling, window, "edge", "EN high", "EN edge")
+
+
+def segments(time, vref, rising, falling, window, name, state, event):
+    """`settling` of each segment from a rising edge to the next fall or the end."""
+    found = []
     for number, edge in enumerate(rising, start=1):
         later = [crossing for crossing in falling if crossing > edge]
         stop = later[0] if later else float(time[-1])
-        settle = stop - window
-        if settle <= edge:
-            raise MeasureError(f"edge {number}: EN high for {(stop - edge) * 1e6:.3g} us, "
+        if stop - window <= edge:
+            raise MeasureError(f"{name} {number}: {state} for {(stop - edge) * 1e6:.3g} us, "
                                f"shorter than the {window * 1e6:.3g} us window")
+        found.append(settling(time, vref, edge, stop, window, f"{name} {number}"))
 
-        # final value
-        final = average(time, vref, settle, stop)
-        if final == 0:
-            raise MeasureError(f"edge {number}: final VREF is zero")
-        inside = (time > settle) & (time < stop)
-        held = np.concatenate(([np.interp(settle, time, vref)], vref[inside],
-                               [np.interp(stop, time, vref)]))
-        if np.max(np.abs(held - final)) > SETTLED_BAND * abs(final):
-            raise MeasureError(f"edge {number}: VREF not settled within "
-                               f"{SETTLED_BAND:.1%} over the last {window * 1e6:.3g} us")
+    if all(segment.time == 0 for segment in found):
+        raise MeasureError(f"VREF never leaves the band after any {event}")
+    return found
 
-        # last exit from the band
-        inside = (time > edge) & (time < settle)
-        points = np.concatenate(([edge], time[inside], [settle]))
-        values = np.concatenate(([np.interp(edge, time, vref)], vref[inside],
-                                 [np.interp(settle, time, vref)]))
-        band = WAKE_BAND * abs(final)
-        outside = np.flatnonzero(np.abs(values - final) > band)
-        if outside.size == 0:
-            wakes.append(Wake(edge, final, 0.0))
-            continue
-        k = int(outside[-1])
-        level = final + band if values[k] > final else final - band
-        fraction = (level - values[k]) / (values[k + 1] - values[k])
-        exit_time = points[k] + fraction * (points[k + 1] - points[k])
-        wakes.append(Wake(edge, final, float(exit_time - edge)))
 
-    if all(wake.time == 0 for wake in wakes):
-        raise MeasureError("VREF never leaves the band after any EN edge")
-    return wakes
+# -----------------------------------------------------------------------------
+# recovery from supply events
+# -----------------------------------------------------------------------------
+
+def supply_recoveries(time, supply, vref, window=WAKE_WINDOW):
+    """Recovery of VREF each time VDD comes back, as in `wake_times`.
+
+    VDD is back where it rises through SUPPLY_RETURN of its value at the
+    end of the record, and its segment runs to the next fall through that
+    level or the end of the record. The record must start below the
+    level, so the first return is the end of the ramp from zero.
+    """
+    require_rising(time, "time", strict=False)
+    final = float(supply[-1])
+    if final <= 0:
+        raise MeasureError(f"final supply is {final:.4g} V, not positive")
+    level = SUPPLY_RETURN * final
+    rising, falling, starts_high = crossings(time, supply, level)
+    if starts_high:
+        raise MeasureError(f"supply starts at {supply[0]:.4g} V, not below {level:.4g} V, "
+                           "so the ramp is missing")
+    if window <= 0:
+        raise MeasureError("window must be positive")
+
+    return segments(time, vref, rising, falling, window, "return", "supply up", "supply return")
 
 
 # -----------------------------------------------------------------------------
@@ -258,6 +308,52 @@ def box_drift(temperature, vref):
     lowest, highest = float(np.min(vref)), float(np.max(vref))
     drift = (highest - lowest) / (mean * span) * 1e6
     return drift, float(np.interp(TEMP_ROOM, temperature, vref)), lowest, highest
+
+
+def join_sweeps(sweeps):
+    """One rising sweep from (temperature, vref) pieces, shared points once.
+
+    Each piece starts from an operating point of its own, so a shared point
+    that differs by more than SWEEP_MATCH marks two solutions.
+    """
+    temperature = np.concatenate([piece for piece, _ in sweeps])
+    vref = np.concatenate([values for _, values in sweeps])
+    order = np.argsort(temperature, kind="stable")
+    temperature, vref = temperature[order], vref[order]
+    repeated = np.flatnonzero(np.diff(temperature) == 0)
+    for k in repeated:
+        if abs(vref[k + 1] - vref[k]) > SWEEP_MATCH:
+            raise MeasureError(f"sweeps differ by {abs(vref[k + 1] - vref[k]) * 1e3:.3g} mV "
+                               f"at {temperature[k]:g} C")
+    keep = np.ones(temperature.size, dtype=bool)
+    keep[repeated + 1] = False
+    return temperature[keep], vref[keep]
+
+
+def sweep_roughness(temperature, vref):
+    """Largest second difference of VREF over a sweep of equal steps, in V.
+
+    Points that alternate between two unconverged solutions show here as
+    millivolts, where a converged curve gives microvolts.
+    """
+    steps = np.diff(temperature)
+    if steps.size < 2:
+        raise MeasureError("a sweep of fewer than three points has no second difference")
+    if np.ptp(steps) > 1e-6 * abs(np.mean(steps)):
+        raise MeasureError("temperature steps are not equal")
+    return float(np.max(np.abs(np.diff(vref, 2))))
+
+
+def sweep_error(temperature, vref, settled):
+    """Largest |sweep - settled wake| over the check temperatures, in V."""
+    if not settled:
+        raise MeasureError("no check wake")
+    errors = []
+    for at, value in settled.items():
+        if not (temperature[0] <= at <= temperature[-1]):
+            raise MeasureError(f"check at {at:g} C lies outside the sweep")
+        errors.append(abs(float(np.interp(at, temperature, vref)) - value))
+    return max(errors)
 
 
 # -----------------------------------------------------------------------------
@@ -382,6 +478,69 @@ def probe_run(path):
 
 
 # -----------------------------------------------------------------------------
+# array benches, figures against the unit counts
+# -----------------------------------------------------------------------------
+
+HBT_NETLIST   = "cells/hbt_array.sp"
+RES_GENERATOR = "cells/gen_res_array.py"
+QY_NODES      = ("E1", "E1", "VSS", "VSS")
+QZ_NODES      = ("BZ", "BZ", "EZ", "VSS")
+RATIOS        = (("r4_r3", "R4", "R3"), ("r1_r2", "R1", "R2"))
+
+
+def printed(log, name):
+    """Last value printed as 'name = number' in an ngspice log."""
+    values = re.findall(rf"^{re.escape(name)} = (\S+)", log, re.MULTILINE)
+    if not values:
+        raise MeasureError(f"{name} is not in the log")
+    try:
+        value = float(values[-1])
+    except ValueError:
+        raise MeasureError(f"{name} = {values[-1]} is not a number") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} is not finite")
+    return value
+
+
+def npn_count(netlist, nodes):
+    """npn13G2 instances of the hbt_array subcircuit on the nodes C B E S."""
+    body = re.search(r"^\.subckt\s+hbt_array\s(.*?)^\.ends", netlist, re.MULTILINE | re.DOTALL)
+    if body is None:
+        raise MeasureError("no .subckt hbt_array")
+    found = 0
+    for line in body.group(1).splitlines():
+        words = line.split(";")[0].split()
+        if words and words[0][0] in "Xx" and "npn13g2" in map(str.lower, words):
+            found += tuple(word.upper() for word in words[1:5]) == nodes
+    return found
+
+
+def dvbe_norm(dvbe_vt, current_ratio, qy, qz):
+    """delta-VBE over VT ln(density ratio) of QY against QZ."""
+    if qy <= 0 or qz <= 0:
+        raise MeasureError(f"{qy} QY and {qz} QZ")
+    density = current_ratio * qz / qy
+    if density <= 1:
+        raise MeasureError(f"density ratio {density:g} is not above 1")
+    return dvbe_vt / math.log(density)
+
+
+def unit_counts(generator):
+    """Unit counts of each string, from the STRINGS table of the generator."""
+    spec = importlib.util.spec_from_file_location("gen_res_array", generator)
+    module = importlib.util.module_from_spec(spec)
+    try:
+        spec.loader.exec_module(module)
+    except OSError as error:
+        raise MeasureError(f"{generator}: {error.strerror}") from None
+    counts = {name: units for name, _, _, units, _ in module.STRINGS}
+    missing = [name for _, upper, lower in RATIOS for name in (upper, lower) if not counts.get(name)]
+    if missing:
+        raise MeasureError(f"{generator}: no units for {', '.join(missing)}")
+    return counts
+
+
+# -----------------------------------------------------------------------------
 # command line
 # -----------------------------------------------------------------------------
 
@@ -395,10 +554,33 @@ def figures_wake(folder, options):
     return figures
 
 
+def figures_supply(folder, options):
+    table = read_table(os.path.join(folder, "supply.txt"), ("time",))
+    recoveries = supply_recoveries(table.scale, table.real("v(vdd)"), table.real("v(vref)"))
+    if len(recoveries) != 2:
+        raise MeasureError(f"expected the ramp and one dip, found {len(recoveries)} returns of VDD")
+    ramp, dip = recoveries
+    return [("t_ramp_us", ramp.time * 1e6), ("t_dip_us", dip.time * 1e6),
+            ("vref_after_ramp", ramp.final), ("vref_after_dip", dip.final)]
+
+
 def figures_drift(folder, options):
-    table = read_table(os.path.join(folder, "drift.txt"), TEMP_SCALES)
-    drift, room, lowest, highest = box_drift(table.scale, table.real("v(vref)"))
-    return [("drift_ppm", drift), ("vref_27", room), ("vref_min", lowest), ("vref_max", highest)]
+    tables = [read_table(os.path.join(folder, name), TEMP_SCALES) for name in DRIFT_SWEEPS]
+    temperature, vref = join_sweeps([(table.scale, table.real("v(vref)")) for table in tables])
+    drift, room, lowest, highest = box_drift(temperature, vref)
+
+    # settled wakes at fixed temperature against the sweep
+    settled = {}
+    for name, at in CHECK_WAKES.items():
+        table = read_table(os.path.join(folder, name), ("time",))
+        require_rising(table.scale, f"{name}: time", strict=False)
+        wake = settling(table.scale, table.real("v(vref)"), table.scale[0], table.scale[-1],
+                        CHECK_WINDOW, f"{name}")
+        settled[at] = wake.final
+
+    return [("drift_ppm", drift), ("vref_27", room), ("vref_min", lowest), ("vref_max", highest),
+            ("sweep_error_mv", sweep_error(temperature, vref, settled) * 1e3),
+            ("sweep_roughness_mv", sweep_roughness(temperature, vref) * 1e3)]
 
 
 def figures_iq(folder, options):
@@ -437,6 +619,30 @@ def figures_stability(folder, options):
     return figures
 
 
+def figures_dvbe(folder, options):
+    log = read_log(folder)
+    with open(options.netlist) as handle:
+        netlist = handle.read()
+    norm = dvbe_norm(printed(log, "dvbe_vt"), printed(log, "current_ratio"),
+                     npn_count(netlist, QY_NODES), npn_count(netlist, QZ_NODES))
+    return [("dvbe_norm", norm)]
+
+
+def figures_ratio(folder, options):
+    log = read_log(folder)
+    units = unit_counts(options.generator)
+    return [(f"{ratio}_error_pct", (printed(log, ratio) * units[lower] / units[upper] - 1) * 100)
+            for ratio, upper, lower in RATIOS]
+
+
+def read_log(folder):
+    try:
+        with open(os.path.join(folder, "run.log")) as handle:
+            return handle.read()
+    except OSError as error:
+        raise MeasureError(f"run.log: {error.strerror}") from None
+
+
 class Parser(argparse.ArgumentParser):
     def error(self, message):
         self.exit(2, f"measure.py: {message}\n")
@@ -452,13 +658,23 @@ def parse(arguments):
     wake.add_argument("--window", type=float, default=WAKE_WINDOW,
                       help="seconds averaged for the final value (default: 2e-6)")
     wake.set_defaults(measure=figures_wake)
-    kinds.add_parser("drift", help="box drift (drift.txt)").set_defaults(measure=figures_drift)
+    supply = kinds.add_parser("supply", help="recovery after the supply ramp and dip (supply.txt)")
+    supply.set_defaults(measure=figures_supply)
+    drift = kinds.add_parser("drift", help="box drift and its checks (drift_*.txt, wake_*.txt)")
+    drift.set_defaults(measure=figures_drift)
     kinds.add_parser("iq", help="supply current (iq.txt)").set_defaults(measure=figures_iq)
     kinds.add_parser("noise", help="noise at 1 kHz (noise.txt)").set_defaults(measure=figures_noise)
     kinds.add_parser("psrr", help="PSRR (psrr.txt)").set_defaults(measure=figures_psrr)
     stability = kinds.add_parser("stability", help="loop margins (stb_NAME_v.txt, stb_NAME_i.txt)")
     stability.add_argument("loops", nargs="+", metavar="NAME")
     stability.set_defaults(measure=figures_stability)
+
+    dvbe = kinds.add_parser("dvbe", help="delta-VBE over VT ln(density ratio) (run.log)")
+    dvbe.add_argument("--netlist", default=HBT_NETLIST, help="netlist with the QY and QZ counts")
+    dvbe.set_defaults(measure=figures_dvbe)
+    ratio = kinds.add_parser("ratio", help="resistor ratios against unit counts (run.log)")
+    ratio.add_argument("--generator", default=RES_GENERATOR, help="script with the STRINGS table")
+    ratio.set_defaults(measure=figures_ratio)
 
     options = parser.parse_args(arguments)
     if not options.dir:

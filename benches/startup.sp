@@ -15,12 +15,13 @@ CL    vref 0    2p
 
 * Trapezoidal steps stall in the HBT thermal nodes while the supply passes
 * 1 V, where the start-up and the core cycle until the amplifiers have
-* headroom. Gear with a 0.1 us step limit runs through.
+* headroom. Gear with a 50 ns step limit runs through, where 0.1 us stalled
+* in a QZ thermal node at tt MOS with bcs HBTs and wcs resistors.
 .option method=gear
 .control
 set num_threads=1
 save v(vref)
-tran 1u 1.1m 0 0.1u
+tran 1u 1.1m 0 50n
 meas tran vref_ramp avg v(vref) from=1.08m to=1.1m
 .endc
 .end

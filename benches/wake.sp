@@ -17,12 +17,16 @@ REN   ens  en   1k
 XDUT  vdd 0 en vref amber_ref
 CL    vref 0    2p
 
+* Trapezoidal steps can stall in QY's thermal node on an EN edge, as at tt MOS
+* with bcs HBTs and wcs resistors. Gear runs through with its step held to
+* 20 ns, without which it stalls in the start-up's sense node at fast.
+.option method=gear
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(en) v(vref)
-tran 10n 103u
+tran 10n 103u 0 20n
 wrdata wake.txt v(en) v(vref)
 .endc
 .end

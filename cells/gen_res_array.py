@@ -15,7 +15,7 @@ STRINGS = [
     ("R4",    "X",   "VBG", 24, "k = R4/R3 = 24/16, a2 = -0.6"),
     ("R1",    "VBG", "VREF", 24, "R1/R2 = R4/R3, VREF = VBG/(1+k)"),
     ("R2",    "VREF", "VSS", 16, "R1/R2 = R4/R3, VREF = VBG/(1+k)"),
-    ("R5",    "RT",  "VSS", 21, "IT = VREF/R5, sets the BJT2 density"),
+    ("R5",    "RT",  "VSS", 22, "IT = VREF/R5, sets the BJT2 density"),
 ]
 DUMMIES = 4
 

@@ -1,5 +1,5 @@
 * ---------------------------------------------------------------------------
-* ptat_core.sp    delta-VBE core, 16:1 mirror and loop amplifier
+* ptat_core.sp    delta-VBE core, 24:1 mirror and loop amplifier
 * ---------------------------------------------------------------------------
 * PG is the gate line of every PMOS unit source in the IP (w=4u l=8u, 1.75 uA
 * at 27 C). DRIVE, the loop amplifier output, and PG are one net at the top
@@ -7,7 +7,7 @@
 * the loop at the one point that both mirror paths share.
 .subckt ptat_core E1 BZ DRIVE PG ENH ENB VDD VSS
 
-* mirror, 16 units to QY
+* mirror, 24 units to QY, 14 uA for each of its three instances
 XMY01 E1 PG VDD VDD sg13_hv_pmos w=4u l=8u   ; long for rds and matching
 XMY02 E1 PG VDD VDD sg13_hv_pmos w=4u l=8u
 XMY03 E1 PG VDD VDD sg13_hv_pmos w=4u l=8u
@@ -24,6 +24,14 @@ XMY13 E1 PG VDD VDD sg13_hv_pmos w=4u l=8u
 XMY14 E1 PG VDD VDD sg13_hv_pmos w=4u l=8u
 XMY15 E1 PG VDD VDD sg13_hv_pmos w=4u l=8u
 XMY16 E1 PG VDD VDD sg13_hv_pmos w=4u l=8u
+XMY17 E1 PG VDD VDD sg13_hv_pmos w=4u l=8u
+XMY18 E1 PG VDD VDD sg13_hv_pmos w=4u l=8u
+XMY19 E1 PG VDD VDD sg13_hv_pmos w=4u l=8u
+XMY20 E1 PG VDD VDD sg13_hv_pmos w=4u l=8u
+XMY21 E1 PG VDD VDD sg13_hv_pmos w=4u l=8u
+XMY22 E1 PG VDD VDD sg13_hv_pmos w=4u l=8u
+XMY23 E1 PG VDD VDD sg13_hv_pmos w=4u l=8u
+XMY24 E1 PG VDD VDD sg13_hv_pmos w=4u l=8u
 
 * mirror, 1 unit to QZ and RPTAT
 XMZ   BZ PG VDD VDD sg13_hv_pmos w=4u l=8u

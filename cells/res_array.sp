@@ -100,7 +100,7 @@ XR2_14 r2_13 r2_14 VSS rppd w=1u l=48.4u b=0
 XR2_15 r2_14 r2_15 VSS rppd w=1u l=48.4u b=0
 XR2_16 r2_15 VSS VSS rppd w=1u l=48.4u b=0
 
-* R5, 21 units, IT = VREF/R5, sets the BJT2 density
+* R5, 22 units, IT = VREF/R5, sets the BJT2 density
 XR5_01 RT r5_1 VSS rppd w=1u l=48.4u b=0
 XR5_02 r5_1 r5_2 VSS rppd w=1u l=48.4u b=0
 XR5_03 r5_2 r5_3 VSS rppd w=1u l=48.4u b=0
@@ -121,7 +121,8 @@ XR5_17 r5_16 r5_17 VSS rppd w=1u l=48.4u b=0
 XR5_18 r5_17 r5_18 VSS rppd w=1u l=48.4u b=0
 XR5_19 r5_18 r5_19 VSS rppd w=1u l=48.4u b=0
 XR5_20 r5_19 r5_20 VSS rppd w=1u l=48.4u b=0
-XR5_21 r5_20 VSS VSS rppd w=1u l=48.4u b=0
+XR5_21 r5_20 r5_21 VSS rppd w=1u l=48.4u b=0
+XR5_22 r5_21 VSS VSS rppd w=1u l=48.4u b=0
 
 * dummies, one at each end of the rows
 XRD1 VSS VSS VSS rppd w=1u l=48.4u b=0

@@ -14,7 +14,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
-from measure import TEMP_SCALES, read_table  # noqa: E402
+from measure import DRIFT_SWEEPS, TEMP_SCALES, join_sweeps, read_table  # noqa: E402
 
 CORNERS = [("tt", "tt, 3.3 V"), ("slow_vdd_3.0", "slow, 3.0 V"), ("fast_vdd_3.6", "fast, 3.6 V")]
 
@@ -22,11 +22,12 @@ CORNERS = [("tt", "tt, 3.3 V"), ("slow_vdd_3.0", "slow, 3.0 V"), ("fast_vdd_3.6"
 def vref_temperature(spec, target):
     figure, axes = plt.subplots(figsize=(6, 3.4), dpi=100)
     for corner, label in CORNERS:
-        drift = read_table(spec / "drift" / corner / "drift.txt", TEMP_SCALES)
-        axes.plot(drift.scale, drift.real("v(vref)") * 1e3, label=label)
+        tables = [read_table(spec / "drift" / corner / name, TEMP_SCALES) for name in DRIFT_SWEEPS]
+        temperature, vref = join_sweeps([(table.scale, table.real("v(vref)")) for table in tables])
+        axes.plot(temperature, vref * 1e3, label=label)
     axes.set_xlabel("Temperature (C)")
     axes.set_ylabel("VREF (mV)")
-    axes.set_title("VREF against temperature, schematic")
+    axes.set_title("VREF against temperature, hbt_array extracted")
     axes.grid(True, alpha=0.3)
     axes.legend()
     figure.tight_layout()
@@ -41,7 +42,7 @@ def wake(spec, target):
     axes.plot(time, wake.real("v(vref)"), label="VREF")
     axes.set_xlabel("Time (us)")
     axes.set_ylabel("Voltage (V)")
-    axes.set_title("Wake with 1 us and 10 us EN-low pulses, tt, schematic")
+    axes.set_title("Wake with 1 us and 10 us EN-low pulses, tt, hbt_array extracted")
     axes.grid(True, alpha=0.3)
     axes.legend(loc="upper right")
     figure.tight_layout()

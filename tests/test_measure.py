@@ -201,6 +201,103 @@ def test_wake_short_segment_fails():
 
 
 # -----------------------------------------------------------------------------
+# supply ramp and dip
+# -----------------------------------------------------------------------------
+
+DIP       = 1.0
+RAMP_BACK = 9.5 * US                                            # 95% of a 10 us ramp
+DIP_BACK  = 61 * US + (0.95 * VDD - DIP) / (VDD - DIP) * US     # 95% of the 1 us rise
+DIP_FINAL = 1.005 * FINAL
+
+
+def supply_record(ramp_decay, dip_recovery):
+    """Ramp in 10 us, dip to 1 V from 50 to 62 us, as the bench drives it.
+
+    After the ramp VREF overshoots as in `overshoot`, so its recovery is
+    1 us + 0.9 decay. In the dip VREF sags to 0.8 of its final value and
+    climbs back linearly from the return, so the last exit through the
+    lower band edge comes at 0.95 of `dip_recovery`.
+    """
+    stop = 102 * US
+    supply = [(0.0, 0.0), (10 * US, VDD), (50 * US, VDD), (51 * US, DIP), (61 * US, DIP),
+              (62 * US, VDD), (stop, VDD)]
+    vref = [(0.0, 0.0)] + overshoot(RAMP_BACK, ramp_decay) + \
+           [(50.5 * US, FINAL), (53 * US, 0.8 * DIP_FINAL), (DIP_BACK, 0.8 * DIP_FINAL),
+            (DIP_BACK + dip_recovery, DIP_FINAL), (stop, DIP_FINAL)]
+    time = grid_with(supply + vref, stop, 37e-9)
+    return time, piecewise(supply, time), piecewise(vref, time)
+
+
+@pytest.mark.parametrize("delays", [(12 * US, 4 * US), (4 * US, 12 * US)],
+                         ids=["slow_ramp", "slow_dip"])
+def test_supply_ramp_and_dip(delays):
+    ramp_decay, dip_recovery = delays
+    recoveries = measure.supply_recoveries(*supply_record(ramp_decay, dip_recovery))
+
+    assert [recovery.edge for recovery in recoveries] == pytest.approx([RAMP_BACK, DIP_BACK], abs=1e-12)
+    assert [recovery.time for recovery in recoveries] == \
+        pytest.approx([1 * US + 0.9 * ramp_decay, 0.95 * dip_recovery], abs=1e-12)
+    assert [recovery.final for recovery in recoveries] == pytest.approx([FINAL, DIP_FINAL], rel=1e-12)
+
+
+@pytest.mark.parametrize("delays", [(12 * US, 4 * US), (4 * US, 12 * US)],
+                         ids=["slow_ramp", "slow_dip"])
+def test_supply_cli_figures(tmp_path, delays):
+    ramp_decay, dip_recovery = delays
+    time, supply, vref = supply_record(ramp_decay, dip_recovery)
+    write_wrdata(tmp_path / "supply.txt", "time", time, [("v(vdd)", supply), ("v(vref)", vref)])
+    found = figures(run(tmp_path, "supply"))
+
+    assert found == pytest.approx({"t_ramp_us": 1 + 0.9 * ramp_decay / US,
+                                   "t_dip_us": 0.95 * dip_recovery / US,
+                                   "vref_after_ramp": FINAL,
+                                   "vref_after_dip": DIP_FINAL}, abs=1e-6)
+
+
+def test_supply_without_ramp_fails():
+    time, supply, vref = supply_record(4 * US, 4 * US)
+    late = time >= 20 * US
+    with pytest.raises(MeasureError, match="ramp is missing"):
+        measure.supply_recoveries(time[late], supply[late], vref[late])
+    with pytest.raises(MeasureError, match="not positive"):
+        measure.supply_recoveries(time, VDD - supply, vref)
+
+
+def test_supply_undisturbed_vref_fails():
+    time, supply, _ = supply_record(4 * US, 4 * US)
+    with pytest.raises(MeasureError, match="never leaves"):
+        measure.supply_recoveries(time, supply, np.full_like(time, FINAL))
+
+
+def supply_fails(folder, says):
+    result = run(folder, "supply")
+    assert_fails(result)
+    assert says in result.stderr
+
+
+def test_supply_truncated_or_mislabelled_fails(tmp_path):
+    time, supply, vref = supply_record(4 * US, 4 * US)
+    path = tmp_path / "supply.txt"
+
+    # record ends inside the dip, so only the ramp comes back
+    inside = time <= 58 * US
+    write_wrdata(path, "time", time[inside], [("v(vdd)", supply[inside]), ("v(vref)", vref[inside])])
+    supply_fails(tmp_path, "found 1 returns")
+
+    # last line cut short
+    write_wrdata(path, "time", time, [("v(vdd)", supply), ("v(vref)", vref)])
+    text = path.read_text()
+    path.write_text(text[:len(text) - 20])
+    supply_fails(tmp_path, "has 2 fields")
+
+    # supply column missing, then the scale named wrongly
+    write_wrdata(path, "time", time, [("v(vref)", vref)])
+    supply_fails(tmp_path, "no column v(vdd)")
+    write_wrdata(path, "frequency", time, [("v(vdd)", supply), ("v(vref)", vref)])
+    supply_fails(tmp_path, "scale is frequency")
+
+
+# -----------------------------------------------------------------------------
 # drift
 # -----------------------------------------------------------------------------
 
@@ -217,19 +314,74 @@ def test_drift_linear_both_slopes():
         assert highest == pytest.approx(FINAL + 4e-6 * 82.5, rel=1e-12)
 
 
-def test_drift_curved_descending_sweep(tmp_path):
-    temperature = np.arange(125.0, -40.0 - 0.25, -0.5)
+def write_drift_run(folder, temperature, vref, settled=None):
+    """The drift bench's files: two sweeps from 25 C and three settled wakes."""
+    for name, side in (("drift_hot.txt", temperature >= 25), ("drift_cold.txt", temperature <= 25)):
+        order = np.argsort(temperature[side])
+        if name == "drift_cold.txt":
+            order = order[::-1]
+        write_wrdata(folder / name, "temp-sweep", temperature[side][order],
+                     [("v(vref)", vref[side][order])])
+    time = np.linspace(0, 25 * US, 501)
+    for name, at in measure.CHECK_WAKES.items():
+        final = settled[at] if settled else float(np.interp(at, temperature, vref))
+        wake = final * (1 - np.exp(-time / (0.5 * US)))
+        write_wrdata(folder / name, "time", time, [("v(vref)", wake)])
+
+
+def test_drift_curved_two_sweeps(tmp_path):
+    temperature = np.arange(-40.0, 125.0 + 2.5, 5.0)
     curvature = 2e-8
     vref = FINAL - curvature * (temperature - 42.5) ** 2
-    write_wrdata(tmp_path / "drift.txt", "temp-sweep", temperature, [("v(vref)", vref)])
+    write_drift_run(tmp_path, temperature, vref)
     found = figures(run(tmp_path, "drift"))
 
-    spread = curvature * 82.5 ** 2
-    mean = FINAL - spread / 3
+    spread = curvature * (82.5 ** 2 - 2.5 ** 2)
+    mean = float(np.trapezoid(vref, temperature) / 165)
     assert found["drift_ppm"] == pytest.approx(spread / (mean * 165) * 1e6, rel=1e-4)
-    assert found["vref_27"] == pytest.approx(FINAL - curvature * 15.5 ** 2, rel=1e-6)
-    assert found["vref_min"] == pytest.approx(FINAL - spread, rel=1e-6)
-    assert found["vref_max"] == pytest.approx(FINAL, rel=1e-6)
+    assert found["vref_27"] == pytest.approx(float(np.interp(27, temperature, vref)), rel=1e-6)
+    assert found["vref_min"] == pytest.approx(FINAL - curvature * 82.5 ** 2, rel=1e-6)
+    assert found["vref_max"] == pytest.approx(FINAL - curvature * 2.5 ** 2, rel=1e-6)
+    assert found["sweep_roughness_mv"] == pytest.approx(2 * curvature * 25 * 1e3, rel=1e-4)
+    assert found["sweep_error_mv"] < 1e-4
+
+
+@pytest.mark.parametrize("worst", [-40.0, 125.0])
+def test_drift_sweep_error_takes_worst_wake(tmp_path, worst):
+    temperature = np.arange(-40.0, 125.0 + 2.5, 5.0)
+    vref = FINAL + 1e-6 * temperature
+    settled = {at: float(np.interp(at, temperature, vref)) for at in measure.CHECK_WAKES.values()}
+    other = 125.0 if worst == -40.0 else -40.0
+    settled[worst] += 80e-6
+    settled[other] -= 30e-6
+    write_drift_run(tmp_path, temperature, vref, settled)
+    assert figures(run(tmp_path, "drift"))["sweep_error_mv"] == pytest.approx(0.08, rel=1e-3)
+
+
+def test_drift_alternating_points_are_rough():
+    temperature = np.arange(-40.0, 125.0 + 2.5, 5.0)
+    vref = FINAL + 1e-6 * temperature + 1e-3 * (np.arange(temperature.size) % 2)
+    assert measure.sweep_roughness(temperature, vref) == pytest.approx(2e-3, rel=1e-9)
+    with pytest.raises(MeasureError, match="not equal"):
+        measure.sweep_roughness(np.append(temperature, 131.0), np.append(vref, FINAL))
+
+
+def test_drift_sweeps_that_disagree_fail():
+    hot = np.arange(25.0, 126.0, 5.0)
+    cold = np.arange(25.0, -41.0, -5.0)
+    pieces = [(hot, np.full(hot.size, FINAL)), (cold, np.full(cold.size, FINAL + 2e-3))]
+    with pytest.raises(MeasureError, match="at 25 C"):
+        measure.join_sweeps(pieces)
+    pieces[1] = (cold, np.full(cold.size, FINAL + 1e-6))
+    temperature, vref = measure.join_sweeps(pieces)
+    assert temperature.size == 34 and np.all(np.diff(temperature) == 5.0)
+
+
+def test_drift_missing_wake_fails(tmp_path):
+    temperature = np.arange(-40.0, 125.0 + 2.5, 5.0)
+    write_drift_run(tmp_path, temperature, FINAL + 1e-6 * temperature)
+    (tmp_path / "wake_27.txt").unlink()
+    assert_fails(run(tmp_path, "drift"))
 
 
 def test_drift_short_range_fails():
@@ -450,11 +602,12 @@ def test_stability_ngspice_two_pole(tmp_path):
 # -----------------------------------------------------------------------------
 
 GOOD = {
-    "wake":  ("time", [("v(en)", False), ("v(vref)", False)]),
-    "drift": ("temp-sweep", [("v(vref)", False)]),
-    "iq":    ("time", [("i(vdd)", False), ("v(en)", False)]),
-    "noise": ("frequency", [("onoise_spectrum", False)]),
-    "psrr":  ("frequency", [("v(vref)", True)]),
+    "wake":   ("time", [("v(en)", False), ("v(vref)", False)]),
+    "supply": ("time", [("v(vdd)", False), ("v(vref)", False)]),
+    "drift":  ("temp-sweep", [("v(vref)", False)]),
+    "iq":     ("time", [("i(vdd)", False), ("v(en)", False)]),
+    "noise":  ("frequency", [("onoise_spectrum", False)]),
+    "psrr":   ("frequency", [("v(vref)", True)]),
 }
 
 
@@ -462,8 +615,11 @@ def good_table(kind):
     if kind == "wake":
         time, enable, vref = three_edges((2 * US, 5 * US, 20 * US))
         return time, [enable, vref]
+    if kind == "supply":
+        time, supply, vref = supply_record(4 * US, 12 * US)
+        return time, [supply, vref]
     if kind == "drift":
-        temperature = np.arange(-40.0, 126.0, 5.0)
+        temperature = np.arange(125.0, 24.0, -5.0)
         return temperature, [FINAL + 1e-6 * temperature]
     if kind == "iq":
         time, current, enable = iq_record()
@@ -480,9 +636,14 @@ def write_kind(folder, kind, damage=None):
     names = [name for name, _ in vectors]
     if damage == "column":
         names[-1] = "v(other)"
-    write_wrdata(folder / f"{kind}.txt", scale, values, list(zip(names, columns)))
+    # the drift bench's damaged table is its hot sweep, the rest are sound
+    table = folder / ("drift_hot.txt" if kind == "drift" else f"{kind}.txt")
+    if kind == "drift":
+        temperature = np.arange(-40.0, 125.0 + 2.5, 5.0)
+        write_drift_run(folder, temperature, FINAL + 1e-6 * temperature)
+    write_wrdata(table, scale, values, list(zip(names, columns)))
     if damage in ("text", "nan", "short_row", "one_row"):
-        lines = (folder / f"{kind}.txt").read_text().splitlines()
+        lines = table.read_text().splitlines()
         row = lines[len(lines) // 2].split()
         if damage == "text":
             row[-1] = "1.0e-3x"
@@ -493,7 +654,7 @@ def write_kind(folder, kind, damage=None):
         lines[len(lines) // 2] = " ".join(row)
         if damage == "one_row":
             lines = lines[:2]
-        (folder / f"{kind}.txt").write_text("\n".join(lines) + "\n")
+        table.write_text("\n".join(lines) + "\n")
 
 
 @pytest.mark.parametrize("kind", sorted(GOOD))
@@ -528,3 +689,65 @@ def test_cli_usage_errors(tmp_path):
     result = subprocess.run([sys.executable, str(SCRIPT), "drift"], cwd=ROOT, env=environment,
                             capture_output=True, text=True, timeout=60)
     assert_fails(result)
+
+
+# -----------------------------------------------------------------------------
+# array benches
+# -----------------------------------------------------------------------------
+
+HBT_TEXT = """.subckt hbt_array E1 BZ EZ C2 B2 VSS
+XQY1 E1 E1 VSS VSS npn13G2 Nx=1
+XQY2 E1 E1 VSS VSS npn13G2 Nx=1
+XQZ1 BZ BZ EZ VSS npn13G2 Nx=1
+XQZ2 BZ BZ EZ VSS npn13G2 Nx=1
+XQZ3 BZ BZ EZ VSS npn13G2 Nx=1
+XQZ4 BZ BZ EZ VSS npn13G2 Nx=1
+XQD1 VSS VSS VSS VSS npn13G2 Nx=1
+.ends hbt_array
+"""
+
+RES_TEXT = """STRINGS = [
+    ("R3", "B2", "X", {r3}, ""),
+    ("R4", "X", "VBG", 24, ""),
+    ("R1", "VBG", "VREF", 30, ""),
+    ("R2", "VREF", "VSS", 20, ""),
+]
+"""
+
+
+def test_dvbe_counts_from_netlist(tmp_path):
+    # 8 times the current on half as many instances: density ratio 16
+    (tmp_path / "hbt.sp").write_text(HBT_TEXT)
+    (tmp_path / "run.log").write_text(f"dvbe_vt = {1.02 * math.log(16):.9f}\ncurrent_ratio = 8\n")
+    found = figures(run(tmp_path, "dvbe", "--netlist", str(tmp_path / "hbt.sp")))
+    assert found["dvbe_norm"] == pytest.approx(1.02, rel=1e-6)
+
+
+def test_dvbe_missing_value_or_devices_fail(tmp_path):
+    (tmp_path / "hbt.sp").write_text(HBT_TEXT)
+    (tmp_path / "run.log").write_text("dvbe_vt = 3.5\n")
+    assert_fails(run(tmp_path, "dvbe", "--netlist", str(tmp_path / "hbt.sp")))
+    (tmp_path / "run.log").write_text("dvbe_vt = 3.5\ncurrent_ratio = 8\n")
+    (tmp_path / "hbt.sp").write_text(HBT_TEXT.replace("XQZ", "XQX").replace("BZ BZ EZ", "BZ BZ VSS"))
+    assert_fails(run(tmp_path, "dvbe", "--netlist", str(tmp_path / "hbt.sp")))
+
+
+@pytest.mark.parametrize("r4_r3, r1_r2", [(1.5015, 1.4985), (1.4985, 1.5015)])
+def test_ratio_errors_against_counts(tmp_path, r4_r3, r1_r2):
+    (tmp_path / "gen.py").write_text(RES_TEXT.format(r3=16))
+    (tmp_path / "run.log").write_text(f"r4_r3 = {r4_r3}\nr1_r2 = {r1_r2}\n")
+    found = figures(run(tmp_path, "ratio", "--generator", str(tmp_path / "gen.py")))
+    assert found["r4_r3_error_pct"] == pytest.approx((r4_r3 / 1.5 - 1) * 100, rel=1e-6)
+    assert found["r1_r2_error_pct"] == pytest.approx((r1_r2 / 1.5 - 1) * 100, rel=1e-6)
+
+
+def test_ratio_garbled_fails(tmp_path):
+    (tmp_path / "gen.py").write_text(RES_TEXT.format(r3=16))
+    (tmp_path / "run.log").write_text("r4_r3 = nan\nr1_r2 = 1.5\n")
+    assert_fails(run(tmp_path, "ratio", "--generator", str(tmp_path / "gen.py")))
+    (tmp_path / "run.log").write_text("r4_r3 = 1.5\n")
+    assert_fails(run(tmp_path, "ratio", "--generator", str(tmp_path / "gen.py")))
+    (tmp_path / "run.log").write_text("r4_r3 = 1.5\nr1_r2 = 1.5\n")
+    (tmp_path / "gen.py").write_text(RES_TEXT.format(r3=0))
+    assert_fails(run(tmp_path, "ratio", "--generator", str(tmp_path / "gen.py")))
+    assert_fails(run(tmp_path, "ratio", "--generator", str(tmp_path / "none.py")))
