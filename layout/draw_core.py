@@ -1,0 +1,428 @@
+# -----------------------------------------------------------------------------
+# draw_core.py    drawn npn13G2 and rppd arrays, into build/gds
+# -----------------------------------------------------------------------------
+"""Draw build/gds/hbt_array.gds from the kit's npn13G2 cell and build/gds/res_array.gds from its
+rppd PCell, with the counts of cells/hbt_array.sp and cells/gen_res_array.py. Run from the
+repository root with the KLayout Python module."""
+
+import argparse
+import importlib.util
+import os
+import pathlib
+import sys
+
+import klayout.db as db
+
+KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+OUT = pathlib.Path("build/gds")
+
+# -----------------------------------------------------------------------------
+# layers and rules
+# -----------------------------------------------------------------------------
+
+ACTIV  = (1, 0)
+CONT   = (6, 0)
+METAL1 = (8, 0)
+METAL2 = (10, 0)
+PSD    = (14, 0)
+VIA1   = (19, 0)
+EXTBLK = (111, 0)
+LABELS = {METAL1: (8, 25), METAL2: (10, 25)}
+
+GRID      = 0.005
+CUT       = {CONT: 0.16, VIA1: 0.19}
+PITCH_CUT = 0.5    # contacts along a tie ring
+TRACK     = 0.6    # track pitch
+MARGIN    = 1.0    # array to its tie ring
+
+# -----------------------------------------------------------------------------
+# shared pieces
+# -----------------------------------------------------------------------------
+
+
+def kit_cell(layout, name):
+    """A copy of one cell of the kit's sg13g2_pr.gds."""
+    kit = db.Layout()
+    kit.read(str(KIT / "libs.ref/sg13g2_pr/gds/sg13g2_pr.gds"))
+    cell = layout.create_cell(name)
+    cell.copy_tree(kit.cell(name))
+    return cell
+
+
+def pcell(layout, device):
+    """One PCell of the kit's SG13_dev library from a netlist line such as 'rppd w=1u l=48.4u b=0'."""
+    python = KIT / "libs.tech/klayout/python"
+    sys.path[:0] = [str(python), str(python / "pycell4klayout-api/source/python")]
+    import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
+    name, *values = device.split()
+    return layout.create_cell(name, "SG13_dev", dict(value.split("=") for value in values))
+
+
+def box(cell, layer, left, bottom, right, top):
+    cell.shapes(cell.layout().layer(*layer)).insert(db.DBox(left, bottom, right, top))
+
+
+def wire(cell, layer, x1, y1, x2, y2, width, end=None):
+    """Straight wire between two centre points, running past each by end (half its width unless given)."""
+    end = width / 2 if end is None else end
+    path = db.DPath([db.DPoint(x1, y1), db.DPoint(x2, y2)], width, end, end)
+    cell.shapes(cell.layout().layer(*layer)).insert(path.polygon())
+
+
+def cut(cell, layer, x, y):
+    half = CUT[layer] / 2
+    box(cell, layer, x - half, y - half, x + half, y + half)
+
+
+def label(cell, layer, text, x, y):
+    cell.shapes(cell.layout().layer(*LABELS[layer])).insert(db.DText(text, x, y))
+
+
+def tie_ring(cell, inner, width, implant):
+    """p+ substrate tie on Metal1 around the box inner. Returns the outline of its pSD."""
+    layout = cell.layout()
+    outer = inner.enlarged(width, width)
+    outline = outer.enlarged(implant, implant)
+    ring = db.Region(outer.to_itype(layout.dbu)) - db.Region(inner.to_itype(layout.dbu))
+    implanted = (db.Region(outline.to_itype(layout.dbu))
+                 - db.Region(inner.enlarged(-implant, -implant).to_itype(layout.dbu)))
+    for layer, shapes in ((ACTIV, ring), (METAL1, ring), (PSD, implanted)):
+        cell.shapes(layout.layer(*layer)).insert(shapes)
+
+    # contacts on the centre line, corners once
+    def spaced(low, high):
+        count = int((high - low) / PITCH_CUT) + 1
+        return [round((low + (high - low) * k / (count - 1)) / GRID) * GRID for k in range(count)]
+
+    middle = inner.enlarged(width / 2, width / 2)
+    xs = spaced(middle.left, middle.right)
+    ys = spaced(middle.bottom, middle.top)
+    for x in xs:
+        cut(cell, CONT, x, ys[0])
+        cut(cell, CONT, x, ys[-1])
+    for y in ys[1:-1]:
+        cut(cell, CONT, xs[0], y)
+        cut(cell, CONT, xs[-1], y)
+    return outline
+
+
+# -----------------------------------------------------------------------------
+# hbt_array
+# -----------------------------------------------------------------------------
+
+# nodes (C B E S) of each group, as in cells/hbt_array.sp
+GROUPS = {
+    ("E1", "E1", "VSS", "VSS"):   "QY",
+    ("BZ", "BZ", "EZ", "VSS"):    "QZ",
+    ("C2", "B2", "VSS", "VSS"):   "BJT2",
+    ("VSS", "VSS", "VSS", "VSS"): "dummy",
+}
+NETS  = ["VSS", "E1", "BZ", "EZ", "C2", "B2"]
+PORTS = ["E1", "BZ", "EZ", "C2", "B2"]
+
+# npn13G2 of the kit: outline, terminal strips on Metal1, emitter pad on Metal2
+PITCH_X     = 6.7     # pSD rings abut
+PITCH_Y     = 7.11
+COLLECTOR_Y = 1.13    # strip centres
+BASE_Y      = -1.14
+STRIP       = 0.24    # strip height
+STRIP_END   = 0.9     # extensions start inside both strips
+STUB_X      = 1.45    # collector stub left of the emitter, base stub right
+CHANNEL     = 1.65    # first track from a row origin, clear of the strips
+SPINE       = 0.6     # Metal2 spines at the left side
+HBT_WIRE    = 0.3
+HBT_RING    = 0.6     # tie ring width
+HBT_IMPLANT = 0.1     # pSD past the tie ring
+
+
+def counts(netlist):
+    """Instances of each group of the hbt_array subcircuit."""
+    found, inside = {}, False
+    for line in pathlib.Path(netlist).read_text().splitlines():
+        words = line.split(";")[0].split()
+        if words[:2] == [".subckt", "hbt_array"]:
+            inside = True
+        elif words[:1] == [".ends"]:
+            inside = False
+        elif inside and words and words[0][0] in "Xx" and "npn13g2" in map(str.lower, words):
+            group = GROUPS.get(tuple(word.upper() for word in words[1:5]))
+            if group is None:
+                raise SystemExit(f"hbt_array: {words[0]} on {' '.join(words[1:5])} belongs to no group")
+            found[group] = found.get(group, 0) + 1
+    return found
+
+
+def core_shape(devices, centred):
+    """Rows and columns of the inner array, fewest cells with the border, then nearest to square."""
+    shapes = []
+    for rows in range(1, devices + 1):
+        for columns in range(-(-devices // rows), -(-devices // rows) + 2):
+            spare = rows * columns - devices
+            if spare % 2 == 0 and (rows % 2 == 1 and columns % 2 == 1) == centred:
+                cells = (rows + 2) * (columns + 2)
+                shapes.append((cells, abs((columns + 2) * PITCH_X - (rows + 2) * PITCH_Y), rows, columns))
+    return min(shapes)[2:]
+
+
+def placement(found):
+    """Group of each cell, by row and column, with a border of dummies.
+    Every group is symmetric about the centre, so QY, QZ and BJT2 share one centroid."""
+    active = {group: found.get(group, 0) for group in ("QY", "QZ", "BJT2")}
+    if active["QZ"] % 2 or active["BJT2"] % 2:
+        raise SystemExit("hbt_array: QZ and BJT2 need even counts for a common centroid")
+    rows, columns = core_shape(sum(active.values()), active["QY"] % 2 == 1)
+
+    # orbits under a half turn, nearest the centre first
+    orbits = {}
+    for row in range(rows):
+        for column in range(columns):
+            pair = tuple(sorted({(row, column), (rows - 1 - row, columns - 1 - column)}))
+            distance = ((column - (columns - 1) / 2) * PITCH_X) ** 2 + ((row - (rows - 1) / 2) * PITCH_Y) ** 2
+            orbits[pair] = (distance, pair)
+    orbits = [pair for _, pair in sorted(orbits.values())]
+
+    # QY in the middle, QZ and BJT2 interleaved around it, spare cells at the far corners
+    grid = [["dummy"] * (columns + 2) for _ in range(rows + 2)]
+    left = dict(active)
+    for pair in orbits:
+        if left["QY"] >= len(pair):
+            group = "QY"
+        elif left["QY"] or len(pair) == 1:
+            raise SystemExit("hbt_array: QY does not fill the centre of the array")
+        elif left["QZ"] or left["BJT2"]:
+            group = max(("QZ", "BJT2"), key=lambda name: left[name] / active[name] if active[name] else -1)
+        else:
+            group = "dummy"
+        left[group] = left.get(group, 0) - len(pair)
+        for row, column in pair:
+            grid[row + 1][column + 1] = group
+    return grid
+
+
+def hbt_array(layout, netlist):
+    """QY, QZ and BJT2 on one centroid inside a border of dummies, wired to Metal2 spines at the left."""
+    found = counts(netlist)
+    grid = placement(found)
+    nets = {group: dict(zip("CBE", nodes[:3])) for nodes, group in GROUPS.items()}
+    device = kit_cell(layout, "npn13G2")
+    top = layout.create_cell("hbt_array")
+
+    # devices
+    # Every device keeps the kit's orientation, because Magic loses an npn13G2 that is turned.
+    for row, groups in enumerate(grid):
+        for column in range(len(groups)):
+            top.insert(db.DCellInstArray(device.cell_index(), db.DTrans(column * PITCH_X, row * PITCH_Y)))
+
+    # strip extensions, collector and emitter up, base down
+    # Channel k lies below row k and serves the collectors and emitters of row k-1.
+    channels = [{} for _ in range(len(grid) + 1)]
+    for row, groups in enumerate(grid):
+        y = row * PITCH_Y
+        for column, group in enumerate(groups):
+            x = column * PITCH_X
+            wire(top, METAL1, x - STUB_X - HBT_WIRE / 2, y + COLLECTOR_Y, x - STRIP_END, y + COLLECTOR_Y, STRIP, 0)
+            wire(top, METAL1, x + STRIP_END, y + BASE_Y, x + STUB_X + HBT_WIRE / 2, y + BASE_Y, STRIP, 0)
+            cut(top, VIA1, x - STUB_X, y + COLLECTOR_Y)
+            cut(top, VIA1, x + STUB_X, y + BASE_Y)
+            channels[row + 1].setdefault(nets[group]["C"], []).append((x - STUB_X, y + COLLECTOR_Y))
+            channels[row + 1].setdefault(nets[group]["E"], []).append((x, y))
+            channels[row].setdefault(nets[group]["B"], []).append((x + STUB_X, y + BASE_Y))
+
+    # Metal1 tracks, Metal2 stubs down or up to them
+    cell_box = device.dbbox()
+    array = db.DBox(cell_box.left, cell_box.bottom,
+                    (len(grid[0]) - 1) * PITCH_X + cell_box.right, (len(grid) - 1) * PITCH_Y + cell_box.top)
+    used = [net for net in PORTS if any(net in stubs for stubs in channels)]
+    spines = {net: array.left - MARGIN - SPINE / 2 - index * 2 * SPINE for index, net in enumerate(used)}
+    tracks = {net: [] for net in NETS}
+    for channel, stubs in enumerate(channels):
+        for index, net in enumerate(net for net in NETS if net in stubs):
+            y = (channel - 1) * PITCH_Y + CHANNEL + index * TRACK if channel else -CHANNEL - index * TRACK
+            tracks[net].append(y)
+            for x, start in stubs[net]:
+                wire(top, METAL2, x, start, x, y, HBT_WIRE)
+                cut(top, VIA1, x, y)
+            if net != "VSS":
+                wire(top, METAL1, spines[net], y, max(x for x, _ in stubs[net]), y, HBT_WIRE)
+
+    # Metal2 spines, one for each port
+    for net, x in spines.items():
+        wire(top, METAL2, x, min(tracks[net]), x, max(tracks[net]), SPINE, HBT_WIRE / 2)
+        for y in tracks[net]:
+            cut(top, VIA1, x, y)
+        label(top, METAL2, net, x, sum(tracks[net]) / len(tracks[net]))
+
+    # substrate ties, joined by the VSS tracks
+    inner = array.enlarged(MARGIN, MARGIN)
+    inner.left = min(spines.values(), default=array.left) - SPINE / 2 - MARGIN
+    outline = tie_ring(top, inner, HBT_RING, HBT_IMPLANT)
+    for y in tracks["VSS"]:
+        wire(top, METAL1, inner.left, y, inner.right, y, HBT_WIRE, 0)
+    label(top, METAL1, "VSS", inner.left - HBT_RING / 2, inner.center().y)
+
+    drawn = sum(group == "dummy" for groups in grid for group in groups)
+    print(f"hbt_array: {found.get('QY', 0)} QY, {found.get('QZ', 0)} QZ, {found.get('BJT2', 0)} BJT2, "
+          f"{drawn} dummies ({found.get('dummy', 0)} in the netlist)")
+    print(f"    {len(grid)} rows of {len(grid[0])}, {outline.width():.2f} by {outline.height():.2f} um")
+    for groups in reversed(grid):
+        print("    " + " ".join(f"{group:5}" for group in groups))
+
+
+# -----------------------------------------------------------------------------
+# res_array
+# -----------------------------------------------------------------------------
+
+RES_WIRE    = 0.29    # 0.05 of metal around a via on every side
+CLEARANCE   = 0.6     # pad or ring edge to the centre of the nearest track
+BAR_PITCH   = 1.0     # port bars outside the ring
+RES_RING    = 0.5     # tie ring width
+RES_IMPLANT = 0.03    # pSD past the tie ring
+
+
+def res_array(layout, generator):
+    """Two rows of rppd units on one centroid, wired in three Metal2 channels."""
+    spec = importlib.util.spec_from_file_location("gen_res_array", generator)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    if module.DUMMIES != 4:
+        raise SystemExit("res_array has two rows and a dummy at each end, so DUMMIES must be 4")
+    strings = module.STRINGS
+    top = layout.create_cell("res_array")
+    cell = pcell(layout, module.UNIT)
+    outline = cell.dbbox()
+    metal = db.Region(cell.begin_shapes_rec(layout.layer(*METAL1)))
+    pads = sorted((shape.bbox().to_dtype(layout.dbu) for shape in metal.each()), key=lambda pad: pad.bottom)
+    pitch = outline.width()
+    stubs = (pads[0].left + RES_WIRE / 2, pads[0].right - RES_WIRE / 2)
+
+    # row 0 interleaves half of every string, row 1 is row 0 turned by 180 degrees
+    units = {name: count for name, _, _, count, _ in strings}
+    halves = {name: count // 2 for name, count in units.items()}
+    total = sum(halves.values())
+    placed = dict.fromkeys(halves, 0)
+    sequence = []
+    for position in range(1, total + 1):
+        name = max(halves, key=lambda name: halves[name] * position / total - placed[name])
+        placed[name] += 1
+        sequence.append(name)
+    odd = [name for name, count in units.items() if count % 2]
+    half = total // 2
+    rows = [[None] + sequence[:half] + odd[0::2] + sequence[half:] + [None],
+            [None] + sequence[half:][::-1] + odd[1::2] + sequence[:half][::-1] + [None]]
+
+    # pads of each net: row 0 left to right, then row 1 right to left, turning in the middle channel
+    nets = {}
+    for name, start, end, count, _ in strings:
+        order = [(0, column) for column, one in enumerate(rows[0]) if one == name]
+        order += [(1, column) for column, one in reversed(list(enumerate(rows[1]))) if one == name]
+        first_row = sum(row == 0 for row, _ in order)
+        middle = first_row % 2 == 0 or first_row == len(order)
+        nodes = [start] + [f"{name}_{k}" for k in range(1, count)] + [end]
+        for k, (row, column) in enumerate(order):
+            for node, side in ((nodes[k], middle), (nodes[k + 1], not middle)):
+                channel = 1 if side else 2 * row
+                nets.setdefault(node, []).append((channel, row, column, side))
+            middle = not middle
+
+    # ports: bars outside the ring, VSS on the ring itself
+    ports = list(dict.fromkeys(node for _, start, end, _, _ in strings for node in (start, end)))
+    bars = {port: BAR_PITCH * k for k, port in enumerate(port for port in ports if port != "VSS")}
+    ring_left = BAR_PITCH * len(bars)
+    bars["VSS"] = ring_left + RES_RING / 2
+    first_x = ring_left + RES_RING + MARGIN - outline.left
+
+    def stub_x(row, column):
+        return first_x + column * pitch + stubs[row]
+
+    # tracks, first fit from the left in each channel
+    spans = []
+    for node, ends in nets.items():
+        for channel in sorted({end[0] for end in ends}):
+            xs = [stub_x(row, column) for one, row, column, _ in ends if one == channel]
+            spans.append((bars[node] if node in bars else min(xs), max(xs), channel, node))
+    tracks, reach = {}, [[], [], []]
+    for left, right, channel, node in sorted(spans):
+        free = [k for k, end in enumerate(reach[channel]) if end + RES_WIRE + TRACK / 2 < left]
+        k = free[0] if free else len(reach[channel])
+        reach[channel][k:k + 1] = [right]
+        tracks[channel, node] = k
+
+    # heights: ring, channel 0, row 0, channel 1, row 1, channel 2, ring
+    def height(channel):
+        return 2 * CLEARANCE + max(len(reach[channel]) - 1, 0) * TRACK
+
+    bases, rows_y = [RES_RING], []
+    for row in (0, 1):
+        rows_y.append(bases[-1] + height(row) - pads[0].bottom)
+        bases.append(rows_y[-1] + pads[1].top)
+    ring_top = bases[-1] + height(2) + RES_RING
+
+    def track_y(channel, node):
+        return bases[channel] + CLEARANCE + tracks[channel, node] * TRACK
+
+    # units and dummies, dummies also tied to the ring
+    # Abutted units leave 40 nm slots in pSD and EXTBlock, so each row gets one piece of both.
+    for row, names in enumerate(rows):
+        for column in range(len(names)):
+            top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(first_x + column * pitch, rows_y[row])))
+        for layer in (PSD, EXTBLK):
+            shape = db.Region(cell.begin_shapes_rec(layout.layer(*layer))).bbox().to_dtype(layout.dbu)
+            box(top, layer, first_x + shape.left, rows_y[row] + shape.bottom,
+                first_x + (len(names) - 1) * pitch + shape.right, rows_y[row] + shape.top)
+    ring_right = first_x + (max(map(len, rows)) - 1) * pitch + outline.right + MARGIN + RES_RING
+    tie_ring(top, db.DBox(ring_left + RES_RING, RES_RING, ring_right - RES_RING, ring_top - RES_RING),
+             RES_RING, RES_IMPLANT)
+    for row, names in enumerate(rows):
+        for pad in pads:
+            y1, y2 = rows_y[row] + pad.bottom, rows_y[row] + pad.top
+            box(top, METAL1, ring_left + RES_RING / 2, y1, first_x + pad.right, y2)
+            box(top, METAL1, first_x + (len(names) - 1) * pitch + pad.left, y1, ring_right - RES_RING / 2, y2)
+
+    # stubs on Metal1, tracks on Metal2
+    for node, ends in nets.items():
+        for channel, row, column, side in ends:
+            pad = pads[1] if side == (row == 0) else pads[0]
+            x, y = stub_x(row, column), track_y(channel, node)
+            wire(top, METAL1, x, rows_y[row] + pad.center().y, x, y, RES_WIRE)
+            cut(top, VIA1, x, y)
+        for channel in sorted({end[0] for end in ends}):
+            xs = [stub_x(row, column) for one, row, column, _ in ends if one == channel]
+            y = track_y(channel, node)
+            wire(top, METAL2, bars[node] if node in bars else min(xs), y, max(xs), y, RES_WIRE)
+            if node in bars:
+                cut(top, VIA1, bars[node], y)
+
+    # port bars and labels
+    for port, x in bars.items():
+        ys = [track_y(channel, port) for channel in range(3) if (channel, port) in tracks]
+        if port != "VSS":
+            wire(top, METAL1, x, min(ys) - 0.5, x, max(ys) + 0.5, RES_WIRE)
+        label(top, METAL1, port, x, ys[0])
+
+    size = top.dbbox()
+    print(f"res_array: {sum(units.values())} units in {len(strings)} strings, {module.DUMMIES} dummies")
+    print(f"    2 rows of {max(map(len, rows))}, {size.width():.2f} by {size.height():.2f} um")
+
+
+# -----------------------------------------------------------------------------
+# both arrays
+# -----------------------------------------------------------------------------
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--hbt-netlist", default="cells/hbt_array.sp", help="netlist that sets the npn13G2 counts")
+    parser.add_argument("--res-generator", default="cells/gen_res_array.py", help="script that sets the rppd counts")
+    options = parser.parse_args()
+    OUT.mkdir(parents=True, exist_ok=True)
+
+    for name, draw, source in (("hbt_array", hbt_array, options.hbt_netlist),
+                               ("res_array", res_array, options.res_generator)):
+        layout = db.Layout()
+        layout.dbu = 0.001
+        draw(layout, source)
+        layout.write(str(OUT / f"{name}.gds"))
+
+
+if __name__ == "__main__":
+    main()
