@@ -18,7 +18,7 @@ resistor ratio. All resistors are built from one rppd unit, and k is a ratio of 
 The design uses 24 units for R4 and R1 and 16 units for R3 and R2, so k = 1.5 and
 a2 = -0.6.
 
-Every simulated figure in this section comes from a device bench at schematic level (single
+Every simulated figure in sections 2 to 6 comes from a device bench at schematic level (single
 kit devices with ideal bias laws), and names the bench and corner that made it, for example
 "dev_vbe, tt". Figures marked "card equations" are computed by hand from the model card and
 were not simulated. None comes from the Python model or an extracted layout.
@@ -57,7 +57,7 @@ IBCIP, IBCNP (Nx = 1)      0.76 fA, 1.25 fA     collector-substrate leakage
 The core forces NF·(1 + TNF·ΔT)·VT·ln 64 across RPTAT, an rppd resistor. Each QY instance
 therefore carries I1 = 14 uA·(T/T0)·(1 + TNF·ΔT)/r(T), with
 r(T) = 1 + TC1·ΔT + TC2·ΔT², TC1 = 170 ppm/K and TC2 = 0.4 ppm/K². gm_ref holds VREF, which is
-nearly constant, across R5, so each BJT2 instance carries I2 = 19 nA/r(T). The log-slopes
+nearly constant, across R5, so each BJT2 instance carries I2 = 18.2 nA/r(T). The log-slopes
 at T0 are θ1 = 1 - TC1·T0 = 0.949 and θ2 = -TC1·T0 = -0.051, which give the curvature
 weights c1 = 1.334 and c2 = 2.352 (card equations). TC2 and the factor 1 + TNF·ΔT in I1 are
 not captured by θ and are left to the numerical optimum of Section 4.
@@ -118,18 +118,18 @@ because the bias laws are fixed. The results are listed below.
 ===============================  =========  =========  =========  ================
 Quantity                         tt         slow       fast       Run
 ===============================  =========  =========  =========  ================
-a2 at the box optimum            -0.6033    -0.5971    -0.6081    dev_vbe
-k at the box optimum             1.521      1.482      1.551      dev_vbe
+a2 at the box optimum            -0.6020    -0.5957    -0.6067    dev_vbe
+k at the box optimum             1.513      1.474      1.543      dev_vbe
 Box drift at the optimum         1.7        1.4        2.0        dev_vbe (ppm/C)
-VREF at 27 C, optimum a2         0.3974     0.4042     0.3923     dev_vbe (V)
-VREF at 27 C, a2 = -0.6          0.3993     0.4026     0.3968     dev_vbe (V)
-Box drift, a2 = -0.6             15.2       12.8       37.0       dev_vbe (ppm/C)
+VREF at 27 C, optimum a2         0.3989     0.4057     0.3937     dev_vbe (V)
+VREF at 27 C, a2 = -0.6          0.4000     0.4033     0.3974     dev_vbe (V)
+Box drift, a2 = -0.6             9.4        18.7       30.8       dev_vbe (ppm/C)
 VBE1 at -40, 27, 125 C (V)       0.8057,    0.8119,    0.8009,    dev_vbe
                                  0.7356,    0.7436,    0.7294,
                                  0.6267     0.6375     0.6184
-VBE2 at -40, 27, 125 C (V)       0.6765,    0.6827,    0.6718,    dev_vbe
-                                 0.5605,    0.5684,    0.5544,
-                                 0.3798     0.3906     0.3716
+VBE2 at -40, 27, 125 C (V)       0.6757,    0.6818,    0.6710,    dev_vbe
+                                 0.5593,    0.5673,    0.5532,
+                                 0.3783     0.3890     0.3701
 ===============================  =========  =========  =========  ================
 
 The currents and their ratio follow from the bias laws and are listed below.
@@ -137,11 +137,11 @@ The currents and their ratio follow from the bias laws and are listed below.
 =================================  ===================================================
 Quantity                           Value
 =================================  ===================================================
-QY                                 2 instances (Nx = 1) at 14 uA each at 27 C
-BJT2                               8 instances (Nx = 1) at 19 nA each at 27 C, 152 nA
-BJT2 current per emitter           19.18 nA at -40 C, 19.00 nA at 27 C, 18.62 nA at 125 C
-Density ratio J1/J2 at 27 C        737
-VBE1 - VBE2 at 27 C                0.1751 V (dev_vbe, tt)
+QY                                 3 instances (Nx = 1) at 14 uA each at 27 C
+BJT2                               8 instances (Nx = 1) at 18.2 nA each at 27 C, 146 nA
+BJT2 current per emitter           18.38 nA at -40 C, 18.20 nA at 27 C, 17.83 nA at 125 C
+Density ratio J1/J2 at 27 C        769
+VBE1 - VBE2 at 27 C                0.1763 V (dev_vbe, tt)
 Resistor ratio k                   24/16 units, 300 kOhm/200 kOhm (dev_rppd, tt)
 =================================  ===================================================
 
@@ -153,7 +153,7 @@ rise is the VBE difference between selft = 1 and selft = 0 divided by dVBE/dT at
 Quantity                             tt         slow       fast       Run
 ===================================  =========  =========  =========  ==========
 BJT2 substrate leakage at 125 C      85.1 pA    85.1 pA    85.1 pA    dev_leak
-Leakage share of 19 nA at 125 C      0.448 %    0.448 %    0.448 %    dev_leak
+Leakage share of 18.2 nA at 125 C    0.468 %    0.468 %    0.468 %    dev_leak
 QY dVBE/dT at 14 uA (mV/K)           -1.163     -1.058     -1.284     dev_rppd
 QY temperature rise at 14 uA (K)     0.117      0.136      0.093      dev_rppd
 QY VBE shift from self-heating (mV)  -0.136     -0.144     -0.120     dev_rppd
@@ -175,20 +175,21 @@ and 23 nA per instance (both scaled by 1/r(T)), so the sensitivity below is simu
 corner and not computed from the diode law. The values are box drifts at a2 = -0.6 in ppm/C.
 
 =======================  ==========  ==========  ==========  ===========
-HBT card                 15 nA       19 nA       23 nA       Run
+HBT card                 15 nA       18.2 nA     23 nA       Run
 =======================  ==========  ==========  ==========  ===========
-hbt_typ                  18.2        15.2        42.4        dev_vbe, tt
-hbt_wcs                  45.5        12.8        14.1        dev_vbe, slow
-hbt_bcs                  4.5         37.0        64.6        dev_vbe, fast
+hbt_typ                  18.2        9.4         42.4        dev_vbe, tt
+hbt_wcs                  45.5        18.7        14.1        dev_vbe, slow
+hbt_bcs                  4.5         30.8        64.6        dev_vbe, fast
 =======================  ==========  ==========  ==========  ===========
 
 The dev_vbe deck was also run outside CI at tt with I2 from 13 to 23 nA per instance. At
 a2 = -0.6 the drift is lowest at 17 nA (2.0 ppm/C, density ratio 820), and each nA either
 side adds about 7 ppm/C. At 17 nA the hbt_wcs and hbt_bcs cards give 28.2 and 21.0 ppm/C.
-With 19 nA the fast corner gives 37.0 ppm/C of the specification's 50 ppm/C before the
-resistor corners, the amplifiers and the layout are counted. Keeping a2 = -0.6 and moving I2
-toward 17 nA balances the two HBT corners. Keeping 19 nA needs a2 near -0.603, that is k = 1.521, which
-24/16 units cannot give (35/23 units would).
+The first cut ran I2 at 19 nA, where the fast corner gave 37.0 ppm/C of the specification's
+50 ppm/C before the resistor corners, the amplifiers and the layout were counted. R5 has since
+grown from 21 to 22 units (Section 8), which sets I2 at 18.2 nA and gives the figures above.
+The device benches hold the card corners apart from the resistor corners. In the circuit the two
+move together, and Section 8 centres the whole-circuit slope rather than these.
 
 6 Validity
 ==========
@@ -206,11 +207,74 @@ circuit benches.
 7 Whole circuit
 ===============
 
-The drift bench runs the whole circuit on transistors with the same a2 and bias currents. Its
-box drift over -40 to 125 C, at 3.0 and 3.6 V, is at most 10.1 ppm/C at tt, 7.9 ppm/C at slow
-and 20.2 ppm/C at fast, and VREF at 27 C is 0.3995 V at tt (drift and wake benches,
-schematic, sign-off run of 2026-12-25). The device figures of Section 4 under ideal bias laws
-are 15.2, 12.8 and 37.0 ppm/C. In the circuit the slow and fast corners move the rppd
-resistors together with the HBT card, which shifts both bias currents, and the amplifiers add
-their offsets. The difference between the two sets of figures has not been broken down term by
-term yet. The model will carry it.
+The drift bench runs the whole circuit on transistors, with hbt_array extracted from its drawn
+layout and the other blocks on their schematics. Its box drift over -40 to 125 C, at 3.0 and
+3.6 V, is at most 4.8 ppm/C at tt, 13.9 ppm/C at slow and 14.4 ppm/C at fast, and VREF at 27 C
+is 0.4003 V at tt (drift and wake benches, sign-off run of 2026-12-25). The device figures of
+Section 4 under ideal bias laws are 9.4, 18.7 and 30.8 ppm/C. In the circuit the slow and fast
+corners move the rppd resistors together with the HBT card, which shifts both bias currents,
+and the amplifiers add their offsets. The difference between the two sets of figures has not
+been broken down term by term yet. The model will carry it.
+
+8 Centring the first-order term
+===============================
+
+Every corner's VREF(T) is nearly a straight line, so the box drift is set by the first-order
+term. R5 sets I2 and with it the density ratio, which moves that slope by about 2.3 uV/K a unit.
+The two crossings of the HBT and resistor corners (tt MOS, 3.3 V) lie on either side of the tt
+slope but not symmetrically, so R5 was chosen to balance them rather than to zero the tt slope.
+The slopes are least-squares fits of the drift sweep, and every figure in the table below is
+from the schematic with two or three QY instances at the same density (drift bench,
+`signoff sim` outside CI, 3.3 V).
+
+=============================  ===========  ===========  ===========
+Quantity                       R5 = 21      R5 = 22      R5 = 23
+=============================  ===========  ===========  ===========
+Slope at tt (uV/K)             -4.1         -1.7         +0.6
+Drift at tt (ppm/C)            10.0         4.7          3.3
+Drift at slow (ppm/C)          7.9          13.9         19.6
+Drift at fast (ppm/C)          20.2         14.4         9.1
+wcs HBTs, bcs resistors        25.7         31.6         37.2
+bcs HBTs, wcs resistors        38.1         32.0         26.1
+=============================  ===========  ===========  ===========
+
+R5 is 22 units. The worst crossing falls from 38.1 to 32.0 ppm/C, and the two crossings now
+differ by 0.4 ppm/C. The crossing figures at R5 = 22 are those of the crossing runs
+(*Crossing corners*).
+
+9 Instance counts and mismatch
+==============================
+
+The kit draws the area of every npn13G2 instance with 10% sigma. QY's draw moves VBE1 by about
+1.24·VT·ΔA/A, which grows with temperature, so each sample gets a slope of its own that no
+corner shows. The drift_mismatch rows judge the drift bench at tt over 40 fixed-seed samples.
+Three trades of instance counts were tried within the supply-current row (70 uA at tt) and the
+leakage row (0.5% of IC2 at 125 C). All three keep 8 QZ instances and the density ratio of the
+first cut. The figures are from `signoff sim --samples 40` at tt, on the schematic unless the
+row says otherwise.
+
+===============================  ============  ============  ============  ============
+Quantity                         First cut     Attempt 1     Attempt 2     Attempt 3
+===============================  ============  ============  ============  ============
+QY instances, current each       2, 14 uA      3, 14 uA      4, 14 uA      4, 10.5 uA
+BJT2 instances, current each     8, 19 nA      8, 18.2 nA    8, 18.2 nA    16, 11.8 nA
+Supply current at tt (uA)        53.2          67.3          81.5          63.2
+BJT2 leakage share at 125 C      0.45 %        0.47 %        0.47 %        0.72 %
+Drift at tt, nominal (ppm/C)     10.0          4.7           4.7           25.4
+Drift sigma (ppm/C)              11.0 (21)     8.6           8.3           not run
+Worst sample (ppm/C)             48.1 (21)     30.6          36.7          not run
+===============================  ============  ============  ============  ============
+
+The first cut's figures are from 21 converged samples of 24 with the earlier drift bench.
+Attempt 2 misses the supply-current row, and attempt 3 misses the leakage row and would need
+RPTAT and R5 set again for its lower QY density (its 4 QY at 10.5 uA leave delta-VBE at
+VT·ln 48, so every unit current fell by 7%). Attempt 1 is the design. Going from three QY
+instances to four lowered the sigma by only 0.3 ppm/C, so QY's area is no longer the largest
+term, and the rest has not been split by source yet. The model's error budget will do that.
+
+With hbt_array extracted, whose netlist numbers the instances in another order and so draws
+other areas for the same seeds, the 40 samples of attempt 1 give a mean of 14.2, a sigma of
+12.8 and a worst sample of 59.0 ppm/C (sample 4), and 12 samples lie above 20 ppm/C (drift
+bench, `signoff sim --samples 40`, tt). The drift_mismatch row (every sample at most
+50 ppm/C) is therefore not met and stays a stretch row, and the sigma misses the aim of
+8 ppm/C. Both figures are listed as unmet in signoff/pending.

@@ -4,10 +4,12 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the specification, the plan
 and the locked limits. They worked concrete cases by hand from the kit's model cards and found
-the faults below, and a second reading added the last row. Each row gives the failing case,
+the DR rows below. A second reading added EN-1, and a review of the first cut on transistors
+added the RV rows. Each row gives the failing case,
 its severity, the fix, and the test or run that now covers it. "None yet" means that nothing
 in the project covers the case so far. Figures in the fix column are from the schematic, in
-the sign-off run of 2026-12-25 (dev_leak, stability and wake benches).
+the sign-off run of 2026-12-25 with hbt_array extracted (dev_leak, stability and wake benches),
+or from the crossing runs and mismatch runs that the rows name.
 
 1 Findings
 ==========
@@ -27,13 +29,13 @@ The findings are listed in the following table.
      - serious
      - ngspice multiplies every VBE by 1 + TNF·ΔT. A plan without TNF keeps a slope of
        TNF·VREF, near 150 ppm/C at tt.
-     - First-order condition with TNF. a2 = -0.6, VREF near 0.40 V, density ratio near 740.
+     - First-order condition with TNF. a2 = -0.6, VREF near 0.40 V, density ratio near 770.
      - dev_vbe bench at every corner, the derivation note, drift bench at every corner.
    * - DR-2
      - serious
      - BJT2 leaks 85 pA to the substrate at 125 C. At 1.6 nA per emitter that is 5% of IC2
        and 14 to 16 ppm/C at the hot end.
-     - BJT2 runs at 19 nA per emitter, so the leakage is 0.45% of IC2.
+     - BJT2 runs at 18.2 nA per emitter, so the leakage is 0.47% of IC2.
      - dev_leak bench at every corner, drift bench at the fast corner.
    * - DR-3
      - serious
@@ -59,14 +61,16 @@ The findings are listed in the following table.
      - wcs HBTs against bcs resistors add to about 37 ppm/C, and with allowances to 47 to
        51 ppm/C.
      - Drift budget corrected, leakage below 0.5%.
-     - None yet. The crossing runs outside CI are on the pending list.
+     - Crossing runs outside CI, recorded in *Crossing corners* (``make crossings``). The two
+       HBT/resistor crossings give 31.6 and 32.0 ppm/C after centring (RV-2, RV-3).
    * - DR-7
      - serious
      - Every npn13G2 instance gets its own 10% area draw. A single QY gives about 3 mV of
        spread and a drift slope that the corner runs cannot see.
      - QY split into two instances, QZ and BJT2 one instance per emitter.
-     - vref27 bench with 40 mismatch samples (spread row). The drift run with mismatch and
-       the model's drift yield are on the pending list.
+     - vref27 bench with 40 mismatch samples (spread row), and the drift bench with 40
+       samples at tt (drift_mismatch rows, RV-1). The model's drift yield is on the pending
+       list.
    * - DR-8
      - minor
      - 50 dB PSRR is 3.16 mV/V at VREF, not 1.4 mV/V.
@@ -95,3 +99,47 @@ The findings are listed in the following table.
      - Power-down pulls E1 and BZ to VSS, and the start-up senses the mirror current.
      - wake bench at every corner with EN low for 1 us and for 10 us, reporting the longest
        wake, and the rows wake_after_1us_low and wake_after_10us_low.
+   * - RV-1
+     - serious
+     - Drift over mismatch at tt: the area draw of each npn13G2 instance gives a slope of its
+       own that no corner row sees. The first cut gave sigma 11.0 and worst 48.1 ppm/C over
+       21 samples.
+     - QY raised to three instances at 14 uA each (Idd 67.3 uA at tt). Two other trades
+       were recorded and rejected (*Derivation of a2, the density ratio and VREF*, section 9).
+     - drift_mismatch and drift_mismatch_sigma rows, 40 samples at tt with hbt_array
+       extracted. Not met: worst 59.0 ppm/C and sigma 12.8 ppm/C, listed in signoff/pending.
+   * - RV-2
+     - serious
+     - Drift at the crossings: bcs HBTs with wcs resistors gave 38.1 ppm/C.
+     - R5 from 21 to 22 units (RV-3).
+     - Crossing runs outside CI, recorded in *Crossing corners*.
+   * - RV-3
+     - minor
+     - VREF(T) is a tilt of -4.1 uV/K at tt, off centre between the two crossings.
+     - R5 = 22 units gives -1.7 uV/K at tt and crossings of 31.6 and 32.0 ppm/C.
+     - drift bench at every corner, and the derivation's section 8.
+   * - RV-4
+     - minor
+     - On wake VREF overshoots to about 0.57 V before settling. C2's charge by I2 is the slow
+       stretch.
+     - None yet. The datasheet will show the wake curve and its stage times.
+     - wake bench at every corner. The stage times are not recorded yet.
+   * - RV-5
+     - serious
+     - A brown-out while enabled and a fast supply ramp were never simulated.
+     - Two rows of the project's own on a short bench.
+     - supply bench at every corner (supply_ramp_recovery, supply_dip_recovery).
+   * - RV-6
+     - checked
+     - VREF from transients at fixed temperature against the .dc sweep.
+     - None needed.
+     - drift_sweep rows, now part of every drift run (RV-7).
+   * - RV-7
+     - serious
+     - The drift sweep is not sound under mismatch: points alternate between two solutions,
+       and some samples find no operating point.
+     - Two sweeps from 25 C at abstol=1e-14, and every npn13G2 with its thermal node.
+       *Drift sweep under mismatch* and *Floating thermal nodes* in doc/failures name the
+       samples that failed.
+     - drift_sweep, drift_smooth and their mismatch rows at every corner and in 40 samples.
+       tests/test_measure.py holds a synthetic alternating sweep, not a recorded one.
