@@ -5,11 +5,14 @@ SG13G2, for automotive sensor-interface and ADC chips. It forms VREF = VBE1 + a2
 a2 = -0.6 set by a ratio of rppd unit counts. BJT1 (QY) runs at a PTAT current and BJT2 at a
 constant current derived from VREF itself, so the logarithmic curvature of the two base-emitter
 voltages cancels and the reference needs no trim. It runs from 3.0 to 3.6 V over -40 to 125 C
-and wakes within 11.4 us of EN rising (wake bench, schematic, slow corner).
+and wakes within 11.7 us of EN rising (wake bench, slow corner, sign-off run of 2026-12-25).
 
-This release is the first cut on transistors. Every block is a hand-written SPICE subcircuit
-on the kit's sg13_hv MOS, npn13G2, rppd and cap_cmim devices, and every figure below comes
-from the schematic netlists. The arrays are not drawn yet.
+Every block is a hand-written SPICE subcircuit on the kit's sg13_hv MOS, npn13G2, rppd and
+cap_cmim devices. The two arrays of the core, hbt_array and res_array, are drawn by
+layout/draw_core.py from the kit's own cells, and each passes the kit's DRC and matches its
+schematic. The sign-off simulates hbt_array as extracted from its layout and every other block
+on its schematic. res_array stays on its schematic there because of a fault of the sign-off
+tool's extraction, described in section 5.
 
 ## 1 Block diagram
 
@@ -19,13 +22,14 @@ and cells/amber_ref.sp holds only their instances and estimated wire loads.
 ```
 EN ──> en_buf ──> ENH, ENB ──> power-down switches of every block
                     startup ──> kick on PG while the mirror carries no current
-ptat_core   16:1 PMOS mirror and loop amplifier on PG
-            QY (2 x npn13G2) at E1 = VBE1;  QZ (8 x npn13G2) + RPTAT at BZ
+ptat_core   24:1 PMOS mirror and loop amplifier on PG
+            QY (3 x npn13G2) at E1 = VBE1;  QZ (8 x npn13G2) + RPTAT at BZ
 amp_sum     + E1, - X;   R3 (B2 to X), R4 (X to VBG)      VBG = 2.5 VBE1 - 1.5 VBE2
 res_array   R1 (VBG to VREF), R2 (VREF to VSS)            VREF = VBG / 2.5
-gm_ref      forces VREF across R5, IT = 1.5 uA, I2 = IT/10 into C2
+gm_ref      forces VREF across R5, IT = 1.46 uA, I2 = IT/10 into C2
 amp_vbe2    + C2 (BJT2 collectors), - = out = B2 (BJT2 bases), so IC2 = I2 and B2 = VBE2
-hbt_array   QY, QZ, BJT2 (8 x npn13G2) and dummies
+hbt_array   QY, QZ, BJT2 (8 x npn13G2) and 26 dummies, drawn
+res_array   RPTAT and R1 to R5 from 107 rppd units and 4 dummies, drawn
 ```
 
 ## 2 Pins
@@ -41,50 +45,70 @@ The macro has the four pins listed below.
 
 ## 3 Results
 
-The figures below come from the sign-off run of 2026-12-25 (`signoff run
-signoff/amber_ref.toml`) on the schematic netlists, with the bench named in each row. Each
-figure is the worst over the corners and conditions that the row is judged at: tt (3.3 V,
-27 C), slow (ss with wcs passives and HBTs, 3.0 V, -40 C) and fast (ff with bcs, 3.6 V,
-125 C). Rows of the specification that no extracted layout can judge yet are judged on the
-schematic, which the table says.
+The figures below come from the sign-off run of 2026-12-25 in CI's clean clone (`signoff run`
+on each configuration), with the bench named in each row. In signoff/amber_ref.toml hbt_array
+is extracted from its drawn layout and every other block, res_array among them, is on its
+schematic. Each figure is the worst over the corners and conditions that the row is judged at:
+tt (3.3 V, 27 C), slow (ss with wcs passives and HBTs, 3.0 V, -40 C), fast (ff with bcs,
+3.6 V, 125 C) and the crossing (tt MOS with bcs HBTs and wcs passives, 3.3 V, 27 C). The specification judges drift on the extracted core, which here means hbt_array
+extracted and res_array on its schematic, as section 5 explains.
 
 | Row | Limit | Figure | Where | Source and bench |
 |-----|-------|--------|-------|------------------|
-| Drift, box method | at most 50 ppm/C | 20.2 ppm/C | fast, 3.6 V | schematic, drift |
-| Drift at tt (stretch) | at most 20 ppm/C | 10.0 ppm/C | tt, 3.3 V | schematic, drift |
-| 1-sigma spread at 27 C | at most 2% | 0.70% (40 samples) | tt | schematic, vref27 |
-| Wake, last exit from the 1% band | at most 20 us | 11.4 us | slow | schematic, wake |
-| Wake after 1 us EN low (own row) | at most 20 us | 10.3 us | slow | schematic, wake |
-| Wake after 10 us EN low (own row) | at most 20 us | 11.4 us | slow | schematic, wake |
-| Supply current | at most 70 uA | 53.2 uA | tt | schematic, iq |
-| Disabled current at 125 C (stretch) | at most 100 nA | 4.0 nA | fast | schematic, iq |
-| Noise at 1 kHz | at most 250 nV/rtHz | 185 nV/rtHz | slow, 125 C | schematic, noise |
-| PSRR at 100 Hz | at least 50 dB | 80.7 dB | fast | schematic, psrr |
-| VREF after EN rises, tt | 0.25 to 0.60 V | 0.3995 V | tt | schematic, wake |
-| VREF after EN rises | 0.25 to 0.60 V | 0.3975 to 0.4016 V | all | schematic, wake |
-| VREF after a 1 ms supply ramp | 0.25 to 0.60 V | 0.3975 to 0.4016 V | all | schematic, startup |
-| Phase margin, PTAT loop | at least 45 deg | 70.9 deg | fast | schematic, stability |
-| Phase margin, amp_vbe2 loop | at least 45 deg | 82.7 deg | slow | schematic, stability |
-| Phase margin, amp_sum loop | at least 45 deg | 58.6 deg | fast | schematic, stability |
-| Phase margin, gm_ref loop | at least 45 deg | 75.2 deg | slow | schematic, stability |
+| Drift, box method | at most 50 ppm/C | 32.2 ppm/C | crossing, 3.6 V | hbt_array extracted, drift |
+| Drift at tt (stretch) | at most 20 ppm/C | 4.7 ppm/C | tt, 3.3 V | hbt_array extracted, drift |
+| Drift over mismatch, every sample (own, stretch) | at most 50 ppm/C | 59.0 ppm/C, not met | tt, sample 4 of 40 | hbt_array extracted, drift |
+| Drift sigma over mismatch (own, stretch) | at most 8 ppm/C | 12.8 ppm/C, not met | tt, 40 samples | hbt_array extracted, drift |
+| Drift sweep against settled wakes (own) | at most 0.05 mV | 0.00012 mV | tt, sample 30 | hbt_array extracted, drift |
+| Drift sweep, second difference (own) | at most 0.1 mV | 0.017 mV | crossing, 3.0 V | hbt_array extracted, drift |
+| 1-sigma spread at 27 C | at most 2% | 0.55% (40 samples) | tt | hbt_array extracted, vref27 |
+| Wake, last exit from the 1% band | at most 20 us | 11.7 us | slow | hbt_array extracted, wake |
+| Wake after 1 us EN low (own) | at most 20 us | 11.3 us | slow | hbt_array extracted, wake |
+| Wake after 10 us EN low (own) | at most 20 us | 11.7 us | slow | hbt_array extracted, wake |
+| Recovery after a 10 us supply ramp (own) | at most 20 us | 8.4 us | slow | hbt_array extracted, supply |
+| Recovery after a dip to 1.0 V (own) | at most 20 us | 0.58 us | slow | hbt_array extracted, supply |
+| Supply current | at most 70 uA | 67.3 uA | tt | hbt_array extracted, iq |
+| Disabled current at 125 C (stretch) | at most 100 nA | 4.9 nA | fast | hbt_array extracted, iq |
+| Noise at 1 kHz | at most 250 nV/rtHz | 185 nV/rtHz | slow, 125 C | hbt_array extracted, noise |
+| PSRR at 100 Hz | at least 50 dB | 80.4 dB | fast | hbt_array extracted, psrr |
+| VREF after EN rises, tt | 0.25 to 0.60 V | 0.4003 V | tt | hbt_array extracted, wake |
+| VREF after EN rises | 0.25 to 0.60 V | 0.3968 to 0.4022 V | all | hbt_array extracted, wake |
+| VREF after a 1 ms supply ramp | 0.25 to 0.60 V | 0.3968 to 0.4022 V | all | hbt_array extracted, startup |
+| Phase margin, PTAT loop | at least 45 deg | 65.0 deg | fast | hbt_array extracted, stability |
+| Phase margin, amp_vbe2 loop | at least 45 deg | 81.7 deg | slow | hbt_array extracted, stability |
+| Phase margin, amp_sum loop | at least 45 deg | 58.6 deg | fast | hbt_array extracted, stability |
+| Phase margin, gm_ref loop | at least 45 deg | 75.1 deg | slow | hbt_array extracted, stability |
 | Model against transistors | at most 0.5 mV | not built | | pending |
-| BJT2 leakage share at 125 C (own row) | at most 0.5% | 0.45% | slow | device bench, dev_leak |
+| BJT2 leakage share at 125 C (own) | at most 0.5% | 0.47% | slow | device bench, dev_leak |
 
-The worst drift at tt, slow and fast is 10.1, 7.9 and 20.2 ppm/C, the wake time 9.6, 11.4
-and 7.0 us, and the noise 177 nV/rtHz at tt and 185 nV/rtHz at slow. BJT2 runs between 0.68 and 0.38 V, below the
-range for which the npn13G2 card is fitted, so every drift figure rests on the card's
-temperature parameters extrapolated there (*Derivation of a2, the density ratio and VREF*,
-section 6). The spread row
-does not yet include the drift slope that the area draw of QY adds, which only a drift run
-with mismatch samples shows.
+The worst drift at tt, slow and fast is 4.8, 13.9 and 14.4 ppm/C, the wake time 9.9, 11.7
+and 7.2 us, and the noise 177 nV/rtHz at tt and 185 nV/rtHz at slow, both at 125 C. The
+crossing of bcs HBTs with wcs resistors, which the sign-off keeps as a fourth corner, gives
+32.2 ppm/C and a wake of 11.1 us. Every other crossing, run outside CI, is recorded in
+doc/crossings.rst. BJT2 runs between 0.68 and 0.38 V, below the range for which the npn13G2
+card is fitted, so every drift figure rests on the card's temperature parameters extrapolated
+there (*Derivation of a2, the density ratio and VREF*, section 6). The drift over mismatch is
+not met after three recorded trades of instance counts (same document, section 9).
+
+The drawn arrays are listed below, with figures from their own configurations in the same run.
+
+| Array | Devices | Size | DRC | LVS | Own row |
+|-------|---------|------|-----|-----|---------|
+| hbt_array | 3 QY, 8 QZ, 8 BJT2, 26 dummies | 70.1 by 39.0 um, 2730 um2 | no error | match | delta-VBE over VT ln(density ratio) 1.018 to 1.043, limit 1.00 to 1.06 |
+| res_array | 107 units, 4 dummies | 87.6 by 115.8 um, 10139 um2 | no error | match | R4/R3 within -0.0050%, limit 0.1% |
 
 The derivation of a2, the density ratio and VREF from the kit's devices, the review of the
-plan and a note on each design failure met so far are under doc/. The two curves below were drawn by doc/plot_curves.py (`make
-plots`) from the same sign-off run.
+plan, the crossing runs and a note on each design failure met so far are under doc/. The two
+curves below were drawn by doc/plot_curves.py (`make plots`) from the same sign-off run, and
+the layout images by doc/plot_layout.py from the GDS that layout/draw_core.py writes.
 
 ![VREF against temperature](doc/img/vref_temperature.png)
 
 ![Wake with EN-low pulses](doc/img/wake.png)
+
+![hbt_array](doc/img/hbt_array.png)
+
+![res_array](doc/img/res_array.png)
 
 ## 4 Set-up and use
 
@@ -97,24 +121,44 @@ make sim
 python3 -m pip install -r requirements.txt && make test
 ```
 
-`make signoff` runs the whole sign-off, `make plots` draws the two curves again from its run
-(with matplotlib), and `make cells` writes cells/res_array.sp again from
-cells/gen_res_array.py.
+`make layout` draws build/gds/hbt_array.gds and build/gds/res_array.gds with the KLayout
+Python module of $PYTHON_EXE, and `make signoff` draws them and runs the sign-off of the whole
+reference, which simulates the drawn hbt_array. `make crossings` runs each
+block's shortest bench at the crossing corners outside CI and writes doc/crossings.rst. `make
+plots` draws the two curves again from the last sign-off run (with matplotlib), and `make
+cells` writes cells/res_array.sp again from cells/gen_res_array.py. doc/plot_layout.py draws
+the layout images from the GDS.
 
 ## 5 Sign-off
 
 The project needs `signoff`, the sign-off tool installed on this machine, together with
-ngspice and the IHP SG13G2 kit in $PDK_ROOT. `signoff run signoff/amber_ref.toml` simulates
-every bench at the three corners, with 40 fixed-seed mismatch samples for the spread row,
-holds each figure to the locked limits in signoff/amber_ref.limits.toml, and plants the fault
-in tests/faults/ in a copy. Its last line is the verdict, and only SIGNOFF PASS is signed
-off. The run of 2026-12-25 ends SIGNOFF OPEN, because the items in signoff/pending are not
-built yet. That list names the model row and the parts still to come.
+ngspice, KLayout's Python module ($PYTHON_EXE) and the IHP SG13G2 kit in $PDK_ROOT. There are
+three configurations in signoff/:
+
+| Configuration | Kind | What it judges |
+|---------------|------|----------------|
+| amber_ref.toml | models | every row of the specification and the project's own rows, with the locked limits, on the whole circuit; plants the R3/R4 exchange |
+| hbt_array.toml | analog | DRC, LVS and extraction of the drawn hbt_array, and its delta-VBE row |
+| res_array.toml | analog | DRC, LVS and extraction of the drawn res_array, and its R4/R3 row; plants a layout fault (port vias left out) |
+
+Each runs its benches at tt, slow and fast, and amber_ref.toml draws 40 fixed-seed mismatch
+samples for the spread and drift-mismatch rows. The last line of each run is its verdict, and
+only SIGNOFF PASS is signed off. The main configuration ends SIGNOFF OPEN because the items in
+signoff/pending are not built or not met yet: the model row and its parts, and the two
+drift-mismatch rows.
+
+The tool's extraction of res_array leaves each of the 110 rppd bodies as a floating net of
+about 9 fF, held to ground by 1e15 Ohm, besides the body capacitance that the kit's rppd model
+already carries. With those nets the drift bench's operating point stalled in gmin stepping for
+more than 10 minutes in two mismatch samples, and every run took 3 to 7 times longer. The main
+configuration therefore simulates res_array on its schematic, and the pending list carries the
+item with a reason that starts with 'tool:'. The ratio row of res_array.toml, on the extracted
+array, stands in for it.
 
 .ci/run is the CI job. It installs its system and Python packages, runs the tests with `make
-test`, runs `signoff run` on each configuration in signoff/, and prints signoff/pending. A
-SIGNOFF FAIL fails CI. Its clean-clone run of 2026-12-25 took 195 s on 8 cores with an
-empty HOME.
+test`, draws the arrays with `make layout`, runs `signoff run` on each configuration in
+signoff/, and prints signoff/pending. A SIGNOFF FAIL fails CI. Its clean-clone run of
+2026-12-25 took 511 s on 8 cores with an empty HOME, which meets the aim of 15 minutes.
 
 ## 6 Repository
 
@@ -123,8 +167,9 @@ The folders of the project are listed below.
 | Folder | Contents |
 |--------|----------|
 | cells/ | one SPICE subcircuit a block, the top level amber_ref.sp, the generator of res_array.sp |
-| benches/ | plain ngspice testbenches and benches/measure.py, which turns their tables into figures |
+| layout/ | draw_core.py, which draws both arrays from the kit's cells |
+| benches/ | plain ngspice testbenches, benches/measure.py, which turns their tables into figures, and the crossing runs |
 | model/ | derive.py, the derivation step of the dev_vbe bench |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | pytest cases, their inputs in tests/cases/ and the planted fault in tests/faults/ |
-| doc/ | derivation, design review, failure notes and the datasheet curves |
+| signoff/ | the three sign-off configurations, the locked limits and the pending list |
+| tests/ | pytest cases, their inputs in tests/cases/ and the planted faults in tests/faults/ |
+| doc/ | derivation, design review, crossing runs, failure notes, the datasheet curves and the layout images |
