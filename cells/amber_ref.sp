@@ -14,6 +14,8 @@ XHBT  E1 BZ EZ C2 B2 VSS                          hbt_array
 XRES  EZ B2 X VBG VREF RT VSS                     res_array
 
 * estimated wire loads
+* These stand for the wires between blocks, which the top level does not draw.
+* The drawn arrays' own wiring comes from their extraction.
 CWENH  ENH  VSS 20f   ; runs to every block
 CWENB  ENB  VSS 20f
 CWPG   PG   VSS 30f   ; runs to every block
