@@ -33,7 +33,7 @@ wrdata drift_cold.txt v(vref)
 
 * wakes at fixed temperature, the check on the sweep
 * Trapezoidal steps stall in QY's thermal node on the EN edge at slow and 3.6 V.
-option reltol=1e-4 vntol=1e-6 abstol=1e-12 method=gear
+option abstol=1e-12 method=gear
 alter @vens[dc] = 0
 save v(vref)
 option temp=-40
