@@ -8,7 +8,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/amber_ref.toml
 SIM     := build/sim
 
-.PHONY: sim wake drift test signoff crossings cells layout plots clean
+.PHONY: sim wake drift model test signoff crossings cells layout plots clean
 
 # whole circuit at tt: wake with its EN-low pulses, then the drift sweep
 sim: wake drift
@@ -18,6 +18,10 @@ wake: layout
 
 drift: layout
 	$(SIGNOFF) sim $(CONFIG) drift --corner tt --samples 0 --out $(SIM)/drift
+
+# model against the transistors at tt, with its error budget and yield
+model: layout
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --out $(SIM)/model
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -39,7 +43,7 @@ cells/res_array.sp: cells/gen_res_array.py
 layout:
 	$(KLAYOUT_PYTHON) layout/draw_core.py
 
-# datasheet curves from the last sign-off run (needs matplotlib)
+# datasheet curves from the last sign-off run (needs doc/requirements.txt)
 plots:
 	$(PYTHON) doc/plot_curves.py
 

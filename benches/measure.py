@@ -13,6 +13,9 @@ from typing import NamedTuple
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from model.wrdata import TableError, read_table  # noqa: E402
+
 # -----------------------------------------------------------------------------
 # limits of the measures
 # -----------------------------------------------------------------------------
@@ -31,10 +34,11 @@ TEMP_SCALES    = ("temp-sweep", "temp", "temperature")
 DRIFT_SWEEPS   = ("drift_hot.txt", "drift_cold.txt")
 CHECK_WAKES    = {"wake_m40.txt": -40.0, "wake_27.txt": 27.0, "wake_125.txt": 125.0}
 CHECK_WINDOW   = 4e-6       # s, settled end of each check wake
+WAKE_STAGES    = {"stage_e1": "v(xdut.e1)", "stage_b2": "v(xdut.b2)"}
 SWEEP_MATCH    = 5e-5       # V, sweeps that share a point must agree
 
 
-class MeasureError(Exception):
+class MeasureError(TableError):
     pass
 
 
@@ -44,78 +48,6 @@ class PartialFailure(MeasureError):
     def __init__(self, figures, message):
         super().__init__(message)
         self.figures = figures
-
-
-# -----------------------------------------------------------------------------
-# wrdata tables
-# -----------------------------------------------------------------------------
-
-class Table:
-    def __init__(self, path, names, data):
-        self.path = path
-        self.names = names
-        self.data = data
-
-    @property
-    def scale(self):
-        return self.data[:, 0]
-
-    def _find(self, name):
-        return [k for k, label in enumerate(self.names) if label == name.lower()]
-
-    def real(self, name):
-        found = self._find(name)
-        if not found:
-            raise MeasureError(f"{self.path}: no column {name}")
-        if len(found) > 1:
-            raise MeasureError(f"{self.path}: column {name} is complex or repeated")
-        return self.data[:, found[0]]
-
-    def complex(self, name):
-        found = self._find(name)
-        if not found:
-            raise MeasureError(f"{self.path}: no column {name}")
-        if len(found) != 2 or found[1] != found[0] + 1:
-            raise MeasureError(f"{self.path}: column {name} is not one complex vector")
-        return self.data[:, found[0]] + 1j * self.data[:, found[1]]
-
-    def vectors(self):
-        """Vector names after the scale, a complex one listed once."""
-        names = []
-        for label in self.names[1:]:
-            if not names or names[-1] != label:
-                names.append(label)
-        return names
-
-
-def read_table(path, scales, minimum_rows=2):
-    try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise MeasureError(f"{path}: {error.strerror}") from None
-
-    if not lines:
-        raise MeasureError(f"{path}: empty file")
-    names = [name.lower() for name in lines[0]]
-    if names[0] not in scales:
-        raise MeasureError(f"{path}: scale is {names[0]}, expected {' or '.join(scales)}")
-
-    rows = lines[1:]
-    if len(rows) < minimum_rows:
-        raise MeasureError(f"{path}: {len(rows)} rows, at least {minimum_rows} needed")
-    for number, row in enumerate(rows, start=2):
-        if len(row) != len(names):
-            raise MeasureError(f"{path}: line {number} has {len(row)} fields, header has {len(names)}")
-    try:
-        data = np.array(rows, dtype=float)
-    except ValueError:
-        raise MeasureError(f"{path}: a field is not a number") from None
-    if not np.all(np.isfinite(data)):
-        line = 2 + int(np.flatnonzero(~np.all(np.isfinite(data), axis=1))[0])
-        raise MeasureError(f"{path}: line {line} holds NaN or infinity")
-
-    return Table(path, names, data)
 
 
 def require_rising(scale, what, strict=True):
@@ -551,6 +483,11 @@ def figures_wake(folder, options):
                ("vref_final", wakes[0].final)]
     figures += [(f"t_wake_edge{number}_us", wake.time * 1e6)
                 for number, wake in enumerate(wakes, start=1)]
+
+    # stages: the PTAT core settles E1, then I2 charges C2 and B2 follows
+    for stage, node in WAKE_STAGES.items():
+        stages = wake_times(table.scale, table.real("v(en)"), table.real(node), options.window)
+        figures.append((f"t_{stage}_us", max(wake.time for wake in stages) * 1e6))
     return figures
 
 
@@ -610,7 +547,7 @@ def figures_stability(folder, options):
                 raise MeasureError("the two runs differ in frequency")
             gain = loop_gain(v_voltage_run, i_voltage_run, v_current_run, i_current_run)
             margin, unity, low = loop_margins(frequency, gain)
-        except MeasureError as error:
+        except TableError as error:
             failures.append(f"{name}: {error}")
             continue
         figures += [(f"pm_{name}_deg", margin), (f"ugf_{name}_hz", unity), (f"dcgain_{name}_db", low)]
@@ -688,7 +625,7 @@ def main(arguments=None):
         figures, failure = options.measure(options.dir, options), ""
     except PartialFailure as error:
         figures, failure = error.figures, str(error)
-    except MeasureError as error:
+    except TableError as error:
         figures, failure = [], str(error)
 
     broken = [name for name, value in figures if not math.isfinite(value)]

@@ -25,8 +25,8 @@ CL    vref 0    2p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(en) v(vref)
+save v(en) v(vref) v(xdut.e1) v(xdut.b2)
 tran 10n 103u 0 20n
-wrdata wake.txt v(en) v(vref)
+wrdata wake.txt v(en) v(vref) v(xdut.e1) v(xdut.b2)
 .endc
 .end

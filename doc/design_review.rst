@@ -4,12 +4,13 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the specification, the plan
 and the locked limits. They worked concrete cases by hand from the kit's model cards and found
-the DR rows below. A second reading added EN-1, and a review of the first cut on transistors
-added the RV rows. Each row gives the failing case,
-its severity, the fix, and the test or run that now covers it. "None yet" means that nothing
-in the project covers the case so far. Figures in the fix column are from the schematic, in
-the sign-off run of 2026-12-25 with hbt_array extracted (dev_leak, stability and wake benches),
-or from the crossing runs and mismatch runs that the rows name.
+the DR rows below. A second reading added EN-1, a review of the first cut on transistors added
+the RV rows, and the model's own case is MD-1. Each row gives the failing case, its severity,
+the fix, and the test or run that now covers it. "None yet" in the fix column means that the
+case is shown by the named run but not mended. Figures are from the sign-off run of
+2026-12-25 with hbt_array extracted and every other block on its schematic (dev_leak,
+stability, wake and model benches), or from the crossing runs and mismatch runs that the rows
+name.
 
 1 Findings
 ==========
@@ -48,7 +49,8 @@ The findings are listed in the following table.
      - PTAT-derived currents at slow and -40 C are 0.7 times typical, so a 15 us typical wake
        grows past the limit.
      - Wake budget set at the slow corner.
-     - wake bench at every corner. The time of each stage at slow is not recorded yet.
+     - wake bench at every corner, which also times E1 and B2 into their 1% bands. At slow
+       E1 settles in 9.1 us, B2 in 11.0 us and VREF in 11.7 us (datasheet, section 5).
    * - DR-5
      - serious
      - VREF overshoots toward VBE1 while B2 is low. A measure that takes the first entry into
@@ -68,9 +70,10 @@ The findings are listed in the following table.
      - Every npn13G2 instance gets its own 10% area draw. A single QY gives about 3 mV of
        spread and a drift slope that the corner runs cannot see.
      - QY split into two instances, QZ and BJT2 one instance per emitter.
-     - vref27 bench with 40 mismatch samples (spread row), and the drift bench with 40
-       samples at tt (drift_mismatch rows, RV-1). The model's drift yield is on the pending
-       list.
+     - vref27 bench with 40 mismatch samples (spread row), the drift bench with 40
+       samples at tt (drift_mismatch rows, RV-1), and the model bench's 2000 draws at tt:
+       spread 0.57% against 0.55% from the transistors, drift mean 13.8 and sigma 10.0 ppm/C
+       against 14.2 and 12.8, and 99.75% of draws within 50 ppm/C (datasheet, section 7).
    * - DR-8
      - minor
      - 50 dB PSRR is 3.16 mV/V at VREF, not 1.4 mV/V.
@@ -79,8 +82,10 @@ The findings are listed in the following table.
    * - DR-9
      - minor
      - QY heats itself by 0.10 to 0.16 K and lowers VREF by up to 0.2 mV.
-     - Self-heating measured on its own device bench and carried by the model.
-     - dev_rppd bench at every corner. The model is on the pending list.
+     - Self-heating measured on its own device bench and carried by the model, which fits
+       the thermal resistance of QY from self-heated copies in its device sweep.
+     - dev_rppd bench and the model row at every corner. The model puts the heating at 62
+       to 98 mK and -0.10 to -0.12 mV at 27 C, and meets the transistors within 0.051 mV.
    * - DR-10
      - minor
      - Gate noise of the PTAT mirror reaches VREF with a gain near 1, not 0.24.
@@ -90,8 +95,8 @@ The findings are listed in the following table.
      - minor
      - BJT2 runs from 0.7 V down to 0.36 V, outside the card's fitted VBE range.
      - Stated beside every drift figure.
-     - *Derivation of a2, the density ratio and VREF*, section 6. The datasheet is on the
-       pending list.
+     - *Derivation of a2, the density ratio and VREF*, section 6, and the datasheet,
+       section 6.
    * - EN-1
      - serious
      - After a 10 us EN-low pulse at -40 C, E1 still holds about 0.60 V. A start-up that
@@ -122,8 +127,9 @@ The findings are listed in the following table.
      - minor
      - On wake VREF overshoots to about 0.57 V before settling. C2's charge by I2 is the slow
        stretch.
-     - None yet. The datasheet will show the wake curve and its stage times.
-     - wake bench at every corner. The stage times are not recorded yet.
+     - None. The overshoot ends before the slow stretch and stays inside the wake limit. The
+       datasheet shows the wake curve with E1 and B2 and gives the stage times.
+     - wake bench at every corner, with the stage times t_stage_e1_us and t_stage_b2_us.
    * - RV-5
      - serious
      - A brown-out while enabled and a fast supply ramp were never simulated.
@@ -143,3 +149,19 @@ The findings are listed in the following table.
        samples that failed.
      - drift_sweep, drift_smooth and their mismatch rows at every corner and in 40 samples.
        tests/test_measure.py holds a synthetic alternating sweep, not a recorded one.
+   * - RV-8
+     - minor
+     - About 0.6 us after EN rises, the start-up's kick pulls PG down, and the gate-drain
+       capacitance of the 24 mirror units drags E1 to -0.58 V for about 20 ns at slow, so
+       QY's collector-substrate junction conducts briefly.
+     - None yet. No row is affected, and the wake stays within its limit.
+     - wake bench at slow, E1 in the datasheet's wake curve (doc/img/wake.png).
+   * - MD-1
+     - serious
+     - The model must meet the transistors within 0.5 mV from -40 to 125 C at every corner,
+       on the same netlists as the sign-off.
+     - VBE equation with the card's depletion charge over VER, fitted for each role around
+       its own currents (QY, QZ, BJT2), with finite beta, self-heating and leakage. Offsets,
+       mirror ratios and resistor ratios come from block sweeps at the same corner.
+     - model row at every corner: 0.035 to 0.051 mV. The RPTAT fault (one unit short) moves
+       it to 7.7 mV and is caught.

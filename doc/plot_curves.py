@@ -2,51 +2,125 @@
 # -----------------------------------------------------------------------------
 # plot_curves.py    datasheet curves from a sign-off run
 # -----------------------------------------------------------------------------
-"""Draw doc/img/vref_temperature.png and doc/img/wake.png from the wrdata tables
+"""Draw the datasheet's curves into doc/img from the tables, logs and values
 that a sign-off run leaves under build/signoff/amber_ref/spec."""
 
 import argparse
+import csv
 import pathlib
+import re
 import sys
 
 import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np               # noqa: E402
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
-from measure import DRIFT_SWEEPS, TEMP_SCALES, join_sweeps, read_table  # noqa: E402
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+from measure import DRIFT_SWEEPS, TEMP_SCALES, join_sweeps  # noqa: E402
+from model.wrdata import read_table                          # noqa: E402
 
-CORNERS = [("tt", "tt, 3.3 V"), ("slow_vdd_3.0", "slow, 3.0 V"), ("fast_vdd_3.6", "fast, 3.6 V")]
+# drift folders and the model bench's corner at the same supply
+CORNERS = [("tt", "tt", "tt, 3.3 V"), ("slow_vdd_3.0", "slow", "slow, 3.0 V"),
+           ("fast_vdd_3.6", "fast", "fast, 3.6 V")]
+NOISE_RUNS = [("tt_temp_-40", "tt, -40 C"), ("tt_temp_125", "tt, 125 C"),
+              ("slow_temp_-40", "slow, -40 C"), ("slow_temp_125", "slow, 125 C")]
+PSRR_RUNS = [("tt", "tt, 3.3 V"), ("slow", "slow, 3.0 V"), ("fast", "fast, 3.6 V")]
+SIZE = (6, 3.4)
+SAMPLES = 40
+
+
+def finish(figure, axes, target, name, legend="best"):
+    axes.grid(True, alpha=0.3)
+    axes.legend(loc=legend, fontsize=8)
+    figure.tight_layout()
+    figure.savefig(target / name)
+    plt.close(figure)
 
 
 def vref_temperature(spec, target):
-    figure, axes = plt.subplots(figsize=(6, 3.4), dpi=100)
-    for corner, label in CORNERS:
-        tables = [read_table(spec / "drift" / corner / name, TEMP_SCALES) for name in DRIFT_SWEEPS]
+    figure, axes = plt.subplots(figsize=SIZE, dpi=100)
+    for folder, corner, label in CORNERS:
+        tables = [read_table(spec / "drift" / folder / name, TEMP_SCALES) for name in DRIFT_SWEEPS]
         temperature, vref = join_sweeps([(table.scale, table.real("v(vref)")) for table in tables])
-        axes.plot(temperature, vref * 1e3, label=label)
+        line, = axes.plot(temperature, vref * 1e3, label=f"{label}, transistors")
+        model = np.loadtxt(spec / "model" / corner / "model_vref.txt", skiprows=1)
+        axes.plot(model[:, 0], model[:, 1] * 1e3, "--", color=line.get_color(), label=f"{label}, model")
     axes.set_xlabel("Temperature (C)")
     axes.set_ylabel("VREF (mV)")
-    axes.set_title("VREF against temperature, hbt_array extracted")
-    axes.grid(True, alpha=0.3)
-    axes.legend()
-    figure.tight_layout()
-    figure.savefig(target / "vref_temperature.png")
+    axes.set_title("VREF against temperature, hbt_array extracted, with the model")
+    finish(figure, axes, target, "vref_temperature.png")
 
 
 def wake(spec, target):
-    wake = read_table(spec / "wake" / "tt" / "wake.txt", ("time",))
-    time = wake.scale * 1e6
-    figure, axes = plt.subplots(figsize=(6, 3.4), dpi=100)
-    axes.plot(time, wake.real("v(en)") / 10, label="EN / 10", color="0.6")
-    axes.plot(time, wake.real("v(vref)"), label="VREF")
+    table = read_table(spec / "wake" / "slow" / "wake.txt", ("time",))
+    time = table.scale * 1e6
+    figure, axes = plt.subplots(figsize=SIZE, dpi=100)
+    axes.plot(time, table.real("v(en)") / 10, label="EN / 10", color="0.6")
+    axes.plot(time, table.real("v(xdut.e1)"), label="E1 (VBE1)")
+    axes.plot(time, table.real("v(xdut.b2)"), label="B2 (VBE2)")
+    axes.plot(time, table.real("v(vref)"), label="VREF")
     axes.set_xlabel("Time (us)")
     axes.set_ylabel("Voltage (V)")
-    axes.set_title("Wake with 1 us and 10 us EN-low pulses, tt, hbt_array extracted")
-    axes.grid(True, alpha=0.3)
-    axes.legend(loc="upper right")
-    figure.tight_layout()
-    figure.savefig(target / "wake.png")
+    axes.set_title("Wake with 1 us and 10 us EN-low pulses, slow, hbt_array extracted")
+    finish(figure, axes, target, "wake.png", legend="upper right")
+
+
+def noise(spec, target):
+    figure, axes = plt.subplots(figsize=SIZE, dpi=100)
+    for folder, label in NOISE_RUNS:
+        table = read_table(spec / "noise" / folder / "noise.txt", ("frequency",))
+        axes.loglog(table.scale, table.real("onoise_spectrum") * 1e9, label=label)
+    axes.set_xlabel("Frequency (Hz)")
+    axes.set_ylabel("Noise at VREF (nV/rtHz)")
+    axes.set_title("Output noise density, hbt_array extracted")
+    finish(figure, axes, target, "noise.png")
+
+
+def psrr(spec, target):
+    figure, axes = plt.subplots(figsize=SIZE, dpi=100)
+    for folder, label in PSRR_RUNS:
+        table = read_table(spec / "psrr" / folder / "psrr.txt", ("frequency",))
+        axes.semilogx(table.scale, -20 * np.log10(np.abs(table.complex("v(vref)"))), label=label)
+    axes.set_xlabel("Frequency (Hz)")
+    axes.set_ylabel("PSRR (dB)")
+    axes.set_title("Supply rejection at VREF, hbt_array extracted")
+    finish(figure, axes, target, "psrr.png")
+
+
+def transistor_samples(spec):
+    vref = []
+    for sample in range(1, SAMPLES + 1):
+        log = (spec / "vref27" / f"tt_sample_{sample}" / "run.log").read_text()
+        found = re.search(r"^vref\s+=\s+(\S+)", log, re.MULTILINE)
+        if not found:
+            raise SystemExit(f"vref27 sample {sample}: no vref in its log")
+        vref.append(float(found.group(1)))
+    with open(spec / "values.csv") as handle:
+        drift = [float(row["value"]) for row in csv.DictReader(handle) if row["row"] == "drift_mismatch"]
+    if len(drift) != SAMPLES:
+        raise SystemExit(f"values.csv holds {len(drift)} drift_mismatch samples, not {SAMPLES}")
+    return np.array(vref), np.array(drift)
+
+
+def histograms(spec, target):
+    draws = np.loadtxt(spec / "model" / "tt" / "model_draws.txt", skiprows=1)
+    vref, drift = transistor_samples(spec)
+    for name, model, samples, label, unit, scale in (
+            ("vref27_histogram.png", draws[:, 0], vref, "VREF at 27 C", "mV", 1e3),
+            ("drift_histogram.png", draws[:, 1], drift, "Box drift", "ppm/C", 1.0)):
+        figure, axes = plt.subplots(figsize=SIZE, dpi=100)
+        bins = np.histogram_bin_edges(np.concatenate([model, samples]) * scale, bins=30)
+        axes.hist(model * scale, bins=bins, density=True, alpha=0.5,
+                  label=f"model, {model.size} draws")
+        axes.hist(samples * scale, bins=bins, density=True, histtype="step", linewidth=1.5,
+                  label=f"transistors, {samples.size} samples")
+        axes.set_xlabel(f"{label} ({unit})")
+        axes.set_ylabel("Density")
+        axes.set_title(f"{label} over mismatch at tt, model against transistors")
+        finish(figure, axes, target, name)
 
 
 def main():
@@ -57,6 +131,9 @@ def main():
     options.out.mkdir(parents=True, exist_ok=True)
     vref_temperature(options.spec, options.out)
     wake(options.spec, options.out)
+    noise(options.spec, options.out)
+    psrr(options.spec, options.out)
+    histograms(options.spec, options.out)
 
 
 if __name__ == "__main__":

@@ -10,6 +10,7 @@ import importlib.util
 import os
 import pathlib
 import sys
+import tempfile
 
 import klayout.db as db
 
@@ -53,7 +54,16 @@ def pcell(layout, device):
     """One PCell of the kit's SG13_dev library from a netlist line such as 'rppd w=1u l=48.4u b=0'."""
     python = KIT / "libs.tech/klayout/python"
     sys.path[:0] = [str(python), str(python / "pycell4klayout-api/source/python")]
-    import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
+
+    # The kit's library writes its preprocessed modules under fixed names in the
+    # temporary folder, so two drawings at once race. Each import gets its own.
+    if "sg13g2_pycell_lib" not in sys.modules:
+        with tempfile.TemporaryDirectory(prefix="sg13g2_pycell_") as private:
+            shared, tempfile.tempdir = tempfile.tempdir, private
+            try:
+                import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
+            finally:
+                tempfile.tempdir = shared
     name, *values = device.split()
     return layout.create_cell(name, "SG13_dev", dict(value.split("=") for value in values))
 

@@ -9,6 +9,10 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from model import wrdata                  # noqa: E402
+from model.wrdata import TableError       # noqa: E402
+
 # ---------------------------------------------------------------------------
 # constants
 # ---------------------------------------------------------------------------
@@ -26,10 +30,6 @@ COLUMNS     = ("v(e1)", "v(c2)", "v(c2_15)", "v(c2_23)")
 SENSITIVITY = {"drift_15na_ppm": "v(c2_15)", "drift_23na_ppm": "v(c2_23)"}
 
 
-class TableError(Exception):
-    pass
-
-
 # ---------------------------------------------------------------------------
 # table
 # ---------------------------------------------------------------------------
@@ -38,31 +38,11 @@ def read_table(path):
     if not os.path.isfile(path):
         raise TableError(f"{path}: no such file")
 
-    with open(path) as handle:
-        lines = [line.split() for line in handle if line.strip()]
-    if not lines:
-        raise TableError(f"{path}: empty table")
-
-    header = [name.lower() for name in lines[0]]
-    if "temp" not in header[0] or tuple(header[1:]) != COLUMNS:
-        raise TableError(f"{path}: header {' '.join(lines[0])!r} is not "
+    table = wrdata.read_table(path, ("temp-sweep", "temp", "temperature"), minimum_rows=MIN_ROWS)
+    if tuple(table.names[1:]) != COLUMNS:
+        raise TableError(f"{path}: header {' '.join(table.names)!r} is not "
                          f"'temp-sweep {' '.join(COLUMNS)}'")
-
-    rows = []
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(header):
-            raise TableError(f"{path}: line {number} has {len(fields)} fields, "
-                             f"expected {len(header)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise TableError(f"{path}: line {number} is not numeric: {' '.join(fields)}") from None
-    if len(rows) < MIN_ROWS:
-        raise TableError(f"{path}: only {len(rows)} rows")
-
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise TableError(f"{path}: table holds nan or inf")
+    data = table.data
 
     temp = data[:, 0]
     if np.any(np.diff(temp) <= 0):
@@ -124,6 +104,21 @@ def value_at(temp, values, point):
     nearest = np.sort(np.argsort(np.abs(temp - point))[:4])
     coefficients = np.polyfit(temp[nearest] - point, values[nearest], 3)
     return float(coefficients[-1])
+
+
+def taylor(temp, values, about=T_ROOM, order=3):
+    """Coefficients c0, c1, ... of values in powers of (T - about)."""
+    return np.polyfit(np.asarray(temp) - about, values, order)[::-1]
+
+
+def curvature_a2(vbe1_terms, vbe2_terms):
+    """The a2 at which the second-order terms of VBE1 + a2 VBE2 cancel."""
+    return -vbe1_terms[2] / vbe2_terms[2]
+
+
+def taylor_vref(vbe1_terms, vbe2_terms, a2):
+    """VREF and its slope at the expansion point."""
+    return vbe1_terms[0] + a2 * vbe2_terms[0], vbe1_terms[1] + a2 * vbe2_terms[1]
 
 
 def derive(table):

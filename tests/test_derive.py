@@ -155,13 +155,13 @@ def test_swapped_columns_fail(tmp_path):
 
 
 @pytest.mark.parametrize("case, message", [
-    ("short", "only"),
+    ("short", "at least"),
     ("gap", "step"),
     ("cold_end", "does not cover"),
     ("hot_end", "does not cover"),
     ("ragged", "fields"),
-    ("word", "not numeric"),
-    ("nan", "nan"),
+    ("word", "not a number"),
+    ("nan", "NaN"),
     ("empty", "empty"),
 ])
 def test_bad_tables_fail(tmp_path, case, message):

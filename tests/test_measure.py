@@ -149,7 +149,9 @@ def test_wake_lower_band_exit():
 
 def test_wake_cli_figures(tmp_path):
     time, enable, vref = three_edges((2 * US, 20 * US, 5 * US))
-    write_wrdata(tmp_path / "wake.txt", "time", time, [("v(en)", enable), ("v(vref)", vref)])
+    e1 = np.interp(time, time + 1.0 * US, vref)
+    write_wrdata(tmp_path / "wake.txt", "time", time,
+                 [("v(en)", enable), ("v(vref)", vref), ("v(xdut.e1)", vref), ("v(xdut.b2)", e1)])
     found = figures(run(tmp_path, "wake"))
 
     assert found["t_wake_us"] == pytest.approx(19.0, abs=1e-5)
@@ -157,7 +159,9 @@ def test_wake_cli_figures(tmp_path):
     assert found["t_wake_edge1_us"] == pytest.approx(2.8, abs=1e-5)
     assert found["t_wake_edge2_us"] == pytest.approx(19.0, abs=1e-5)
     assert found["t_wake_edge3_us"] == pytest.approx(5.5, abs=1e-5)
-    assert len(found) == 5
+    assert found["t_stage_e1_us"] == pytest.approx(19.0, abs=1e-5)
+    assert found["t_stage_b2_us"] == pytest.approx(20.0, abs=1e-3)
+    assert len(found) == 7
 
 
 def test_wake_enable_starting_high():
@@ -178,7 +182,8 @@ def test_wake_inverted_enable_fails():
 
 def test_wake_unsettled_window_fails(tmp_path):
     time, enable, vref = three_edges((2 * US, 5 * US, 20 * US))
-    write_wrdata(tmp_path / "wake.txt", "time", time, [("v(en)", enable), ("v(vref)", vref)])
+    write_wrdata(tmp_path / "wake.txt", "time", time,
+                 [("v(en)", enable), ("v(vref)", vref), ("v(xdut.e1)", vref), ("v(xdut.b2)", vref)])
     assert figures(run(tmp_path, "wake", "--window", "10e-6"))["t_wake_us"] == pytest.approx(19.0, abs=1e-5)
     assert_fails(run(tmp_path, "wake", "--window", "30e-6"))
 
@@ -602,7 +607,8 @@ def test_stability_ngspice_two_pole(tmp_path):
 # -----------------------------------------------------------------------------
 
 GOOD = {
-    "wake":   ("time", [("v(en)", False), ("v(vref)", False)]),
+    "wake":   ("time", [("v(en)", False), ("v(vref)", False), ("v(xdut.e1)", False),
+                        ("v(xdut.b2)", False)]),
     "supply": ("time", [("v(vdd)", False), ("v(vref)", False)]),
     "drift":  ("temp-sweep", [("v(vref)", False)]),
     "iq":     ("time", [("i(vdd)", False), ("v(en)", False)]),
@@ -614,7 +620,7 @@ GOOD = {
 def good_table(kind):
     if kind == "wake":
         time, enable, vref = three_edges((2 * US, 5 * US, 20 * US))
-        return time, [enable, vref]
+        return time, [enable, vref, vref, vref]
     if kind == "supply":
         time, supply, vref = supply_record(4 * US, 12 * US)
         return time, [supply, vref]

@@ -1,0 +1,229 @@
+#!/usr/bin/env python3
+# -----------------------------------------------------------------------------
+# bench.py    model bench, fitted model against the transistors
+# -----------------------------------------------------------------------------
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from model import budget, derive, mismatch, noise                  # noqa: E402
+from model import equations as eq                                  # noqa: E402
+from model.fit import FitError, fit_all                            # noqa: E402
+from model.reference import (BLOCK_SWEEPS, ModelError, join,       # noqa: E402
+                             nominal_draws, read_blocks, solve)
+from model.wrdata import TableError, read_table                    # noqa: E402
+
+DECKS            = os.path.join(ROOT, "model", "decks")
+TOP              = os.path.join(ROOT, "cells", "amber_ref.sp")
+CIRCUIT_SWEEPS   = ("model_circuit_hot.txt", "model_circuit_cold.txt")
+NOISE_LINE       = "wrdata model_noise.txt onoise_spectrum"
+AMPLIFIER_SEEDS  = range(1, mismatch.AMPLIFIER_COPIES + 1)
+TYPICAL          = {"SIGNOFF_PROCESS": "tt", "SIGNOFF_RES": "typ", "SIGNOFF_HBT": "typ"}
+NGSPICE_FAILURES = re.compile(r"error|aborted|interrupted|without convergence|no convergence|"
+                              r"timestep too small|is not available|no such vector", re.IGNORECASE)
+
+
+class BenchError(Exception):
+    pass
+
+
+# -----------------------------------------------------------------------------
+# ngspice runs
+# -----------------------------------------------------------------------------
+
+def run(folder, name, text):
+    """Run one deck in folder; any error line or a non-zero exit fails the bench."""
+    deck = os.path.join(folder, f"{name}.sp")
+    with open(deck, "w") as handle:
+        handle.write(text)
+    log = os.path.join(folder, f"{name}.log")
+    environment = dict(os.environ, PDK="ihp-sg13g2")
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT, env=environment)
+    with open(log, errors="replace") as handle:
+        failures = [line.strip() for line in handle
+                    if NGSPICE_FAILURES.search(line) and not line.startswith("OSDI(debug)")]
+    if result.returncode != 0 or failures:
+        reason = failures[0] if failures else f"exit {result.returncode}"
+        raise BenchError(f"{name}: {reason} (see {log})")
+
+
+def with_header(deck_text, includes):
+    """The deck's title line, then the includes, then the rest."""
+    title, _, rest = deck_text.partition("\n")
+    lines = [title] + [f".include {path}" for path in includes]
+    return "\n".join(lines) + "\n" + rest
+
+
+def committed(name):
+    with open(os.path.join(DECKS, f"{name}.sp")) as handle:
+        return handle.read()
+
+
+def prepare(folder):
+    kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech",
+                       "ngspice", ".spiceinit")
+    if not os.path.isfile(kit):
+        raise BenchError(f"{kit}: the kit's .spiceinit is missing")
+    shutil.copy(kit, os.path.join(folder, ".spiceinit"))
+
+
+# -----------------------------------------------------------------------------
+# steps
+# -----------------------------------------------------------------------------
+
+def circuit_vref(folder):
+    tables = [read_table(os.path.join(folder, name), ("temp-sweep",), columns=("v(vref)",))
+              for name in CIRCUIT_SWEEPS]
+    data = join(tables)
+    return data[:, 0], data[:, tables[0].names.index("v(vref)")]
+
+
+def circuit_deck(groups):
+    text = committed("model_circuit")
+    if text.count(NOISE_LINE) != 1:
+        raise BenchError("model_circuit.sp has no noise line to extend")
+    return text.replace(NOISE_LINE, "\n".join(noise.wrdata_lines(groups)))
+
+
+def typical_corner():
+    return all(os.environ.get(name) == value for name, value in TYPICAL.items())
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def main():
+    try:
+        folder = os.environ["SIGNOFF_DIR"]
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        temp_c = float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError) as error:
+        print(f"bench.py: error: signoff's environment is incomplete ({error})", file=sys.stderr)
+        return 2
+
+    try:
+        prepare(folder)
+        with open(netlist) as handle, open(TOP) as top:
+            groups = noise.device_vectors(handle.read(), top.read())
+
+        # device sweeps and the fit
+        run(folder, "model_devices", with_header(committed("model_devices"), [header]))
+        fitted = fit_all(os.path.join(folder, "model_devices.txt"))
+
+        # blocks, then the model's VREF(T)
+        run(folder, "model_blocks", with_header(committed("model_blocks"), [header, netlist]))
+        blocks = read_blocks([os.path.join(folder, name) for name in BLOCK_SWEEPS])
+        model = solve(fitted, blocks, nominal_draws())
+
+        # the whole circuit on transistors
+        run(folder, "model_circuit", with_header(circuit_deck(groups), [header, netlist, TOP]))
+        temp, vref = circuit_vref(folder)
+        if np.max(np.abs(temp - blocks.temp_c)) > 1e-6:
+            raise BenchError("circuit and block sweeps have different temperatures")
+
+        error_v = model["vref"][0] - vref
+
+        def at(values, point=budget.ROOM_C):
+            return float(budget.at_temperature(blocks.temp_c, values, point)[0])
+
+        def worst_ppm(measured, modelled):
+            return float(np.max(np.abs(measured / modelled - 1)) * 1e6)
+
+        figures = {
+            "err_mv":            float(np.max(np.abs(error_v)) * 1e3),
+            "err_27_mv":         abs(at(error_v)) * 1e3,
+            "vref27_mv":         at(model["vref"]) * 1e3,
+            "drift_ppm":         float(budget.box_drift_ppm(blocks.temp_c, model["vref"])[0]),
+            "drift_ckt_ppm":     float(budget.box_drift_ppm(blocks.temp_c, vref[np.newaxis])[0]),
+            "a2":                at(model["a2"]),
+            "fit_qy_uv":         fitted.residual_v["qy"] * 1e6,
+            "fit_qz_uv":         fitted.residual_v["qz"] * 1e6,
+            "fit_bjt2_uv":       fitted.residual_v["bjt2"] * 1e6,
+            "heating_qy_mk":     at(model["heating_k"], temp_c) * 1e3,
+            "ratio_k_err_ppm":   worst_ppm(blocks.k, model["k"][0]),
+            "divider_err_ppm":   worst_ppm(blocks.divider, model["divider"][0]),
+            "ptat_err_ppm":      worst_ppm(blocks.unit_current_a, model["unit_current"][0]),
+        }
+        figures.update(budget.systematic_figures(fitted, blocks))
+
+        # Taylor terms about 27 C, and the a2 that cancels the curvature
+        vbe1_terms = derive.taylor(blocks.temp_c, model["vbe1"][0])
+        vbe2_terms = derive.taylor(blocks.temp_c, model["vbe2"][0])
+        figures["vbe1_tc_uv_per_k"] = vbe1_terms[1] * 1e6
+        figures["vbe2_tc_uv_per_k"] = vbe2_terms[1] * 1e6
+        figures["vbe1_curve_nv_per_k2"] = vbe1_terms[2] * 1e9
+        figures["vbe2_curve_nv_per_k2"] = vbe2_terms[2] * 1e9
+        figures["a2_curvature"] = derive.curvature_a2(vbe1_terms, vbe2_terms)
+        np.savetxt(os.path.join(folder, "model_vref.txt"),
+                   np.column_stack([blocks.temp_c, model["vref"][0], vref]),
+                   header="temp_c model_v transistors_v", comments="")
+
+        # noise at 1 kHz, model sources beside the transistors' groups
+        total, shares = noise.grouped(os.path.join(folder, noise.TABLE), groups)
+        unit_ohm = eq.resistance_ohm(fitted.r27_ohm, fitted.tc1, fitted.tc2, temp_c)
+        sources = noise.model_sources(temp_c, unit_ohm, at(model["unit_current"], temp_c),
+                                      at(model["i2"], temp_c), at(model["vref"], temp_c),
+                                      at(model["k"], temp_c), at(model["divider"], temp_c))
+        figures["noise_ckt_nv"] = total * 1e9
+        figures.update({f"noise_ckt_{group}_nv": value * 1e9 for group, value in shares.items()})
+        figures.update({f"noise_model_{source}_nv": value * 1e9 for source, value in sources.items()})
+
+        # mismatch, error budget and yield at the typical corner
+        if typical_corner():
+            with open(header) as handle:
+                corner_header = handle.read()
+            devices = with_header(mismatch.device_deck(), ["mismatch_header_1.spice"])
+            write(folder, "mismatch_header_1.spice", mismatch.mismatch_header(corner_header, 1))
+            run(folder, "model_mismatch_devices", devices)
+            tables = []
+            for seed in AMPLIFIER_SEEDS:
+                seed_header = f"mismatch_header_{seed}.spice"
+                write(folder, seed_header, mismatch.mismatch_header(corner_header, seed))
+                name = f"model_mismatch_amplifiers_{seed}"
+                text = with_header(mismatch.amplifier_deck(), [seed_header, netlist])
+                run(folder, name, text.replace(mismatch.AMPLIFIER_TABLE, f"{name}.txt"))
+                tables.append(os.path.join(folder, f"{name}.txt"))
+            spreads = mismatch.spreads(os.path.join(folder, mismatch.DEVICE_TABLE), tables)
+            figures.update({
+                "sigma_area_pct":         spreads.area * 100,
+                "sigma_unit_r_pct":       spreads.unit_resistor * 100,
+                "sigma_offset_sum_uv":    spreads.offset_sum_v * 1e6,
+                "sigma_offset_ptat_uv":   spreads.offset_ptat_v * 1e6,
+                "sigma_offset_gm_uv":     spreads.offset_gm_v * 1e6,
+                "sigma_mirror_ptat_pct":  spreads.ratio_ptat * 100,
+                "sigma_mirror_i2_pct":    spreads.ratio_i2 * 100,
+            })
+            figures.update(budget.budget_figures(fitted, blocks, spreads))
+            mc, room_draws, drift_draws = budget.yield_figures(fitted, blocks, spreads)
+            figures.update(mc)
+            np.savetxt(os.path.join(folder, "model_draws.txt"),
+                       np.column_stack([room_draws, drift_draws]),
+                       header="vref27_v drift_ppm", comments="")
+    except (BenchError, FitError, ModelError, TableError, OSError, ValueError) as error:
+        print(f"bench.py: error: {error}", file=sys.stderr)
+        return 1
+
+    print_figures(figures)
+    return 0
+
+
+def write(folder, name, text):
+    with open(os.path.join(folder, name), "w") as handle:
+        handle.write(text)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

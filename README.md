@@ -78,8 +78,12 @@ extracted and res_array on its schematic, as section 5 explains.
 | Phase margin, amp_vbe2 loop | at least 45 deg | 81.7 deg | slow | hbt_array extracted, stability |
 | Phase margin, amp_sum loop | at least 45 deg | 58.6 deg | fast | hbt_array extracted, stability |
 | Phase margin, gm_ref loop | at least 45 deg | 75.1 deg | slow | hbt_array extracted, stability |
-| Model against transistors | at most 0.5 mV | not built | | pending |
+| Model against transistors | at most 0.5 mV | 0.051 mV | slow | model against hbt_array extracted, model |
 | BJT2 leakage share at 125 C (own) | at most 0.5% | 0.47% | slow | device bench, dev_leak |
+
+The datasheet, doc/datasheet.rst, gives every row with its corner, the model's figures beside
+the transistors' (error budget, 2000-draw yield, noise by source), the wake stages, the layout
+and the later trim of a2.
 
 The worst drift at tt, slow and fast is 4.8, 13.9 and 14.4 ppm/C, the wake time 9.9, 11.7
 and 7.2 us, and the noise 177 nV/rtHz at tt and 185 nV/rtHz at slow, both at 125 C. The
@@ -98,17 +102,11 @@ The drawn arrays are listed below, with figures from their own configurations in
 | res_array | 107 units, 4 dummies | 87.6 by 115.8 um, 10139 um2 | no error | match | R4/R3 within -0.0050%, limit 0.1% |
 
 The derivation of a2, the density ratio and VREF from the kit's devices, the review of the
-plan, the crossing runs and a note on each design failure met so far are under doc/. The two
-curves below were drawn by doc/plot_curves.py (`make plots`) from the same sign-off run, and
-the layout images by doc/plot_layout.py from the GDS that layout/draw_core.py writes.
+plan, the crossing runs and a note on each design failure met so far are under doc/. The
+datasheet's curves were drawn by doc/plot_curves.py (`make plots`) from the same sign-off run,
+and the layout images by doc/plot_layout.py from the GDS that layout/draw_core.py writes.
 
-![VREF against temperature](doc/img/vref_temperature.png)
-
-![Wake with EN-low pulses](doc/img/wake.png)
-
-![hbt_array](doc/img/hbt_array.png)
-
-![res_array](doc/img/res_array.png)
+![VREF against temperature, with the model](doc/img/vref_temperature.png)
 
 ## 4 Set-up and use
 
@@ -121,31 +119,60 @@ make sim
 python3 -m pip install -r requirements.txt && make test
 ```
 
+`make model` runs the model bench at tt, which fits the model to its own device and block
+sweeps, compares it with the whole circuit and prints its error budget and yield.
 `make layout` draws build/gds/hbt_array.gds and build/gds/res_array.gds with the KLayout
 Python module of $PYTHON_EXE, and `make signoff` draws them and runs the sign-off of the whole
 reference, which simulates the drawn hbt_array. `make crossings` runs each
 block's shortest bench at the crossing corners outside CI and writes doc/crossings.rst. `make
-plots` draws the two curves again from the last sign-off run (with matplotlib), and `make
-cells` writes cells/res_array.sp again from cells/gen_res_array.py. doc/plot_layout.py draws
+plots` draws the datasheet's curves again from the last sign-off run (after `python3 -m pip
+install -r doc/requirements.txt`, which adds matplotlib), and `make cells` writes
+cells/res_array.sp again from cells/gen_res_array.py. doc/plot_layout.py draws
 the layout images from the GDS.
+
+The macro can be placed in an xschem schematic from cells/amber_ref.sym once the root of
+this repository is on xschem's symbol search path, by
+`append XSCHEM_LIBRARY_PATH :/path/to/amber-ref` in the user's xschemrc or by the same
+command given with `--tcl`. The symbol netlists as one X line calling amber_ref with its pins in the order VDD, VSS, EN and
+VREF, and it writes no subcircuit of its own. The deck must therefore include the macro, its
+blocks and the kit's models, as in the lines below for the typical corner. ngspice finds the
+model files through the kit's .spiceinit, which must be placed beside the deck with
+PDK=ihp-sg13g2 set. tests/cases/amber_ref_top.sch is a one-instance example.
+
+```
+.lib cornerMOShv.lib mos_tt
+.lib cornerHBT.lib hbt_typ
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include cells/en_buf.sp
+.include cells/startup.sp
+.include cells/ptat_core.sp
+.include cells/amp_sum.sp
+.include cells/amp_vbe2.sp
+.include cells/gm_ref.sp
+.include cells/hbt_array.sp
+.include cells/res_array.sp
+.include cells/amber_ref.sp
+```
 
 ## 5 Sign-off
 
 The project needs `signoff`, the sign-off tool installed on this machine, together with
-ngspice, KLayout's Python module ($PYTHON_EXE) and the IHP SG13G2 kit in $PDK_ROOT. There are
+ngspice, xschem (for the symbol's test), KLayout's Python module ($PYTHON_EXE) and the IHP
+SG13G2 kit in $PDK_ROOT. There are
 three configurations in signoff/:
 
 | Configuration | Kind | What it judges |
 |---------------|------|----------------|
-| amber_ref.toml | models | every row of the specification and the project's own rows, with the locked limits, on the whole circuit; plants the R3/R4 exchange |
+| amber_ref.toml | models | every row of the specification and the project's own rows, with the locked limits, on the whole circuit, and the model bench; plants the R3/R4 exchange and RPTAT one unit short |
 | hbt_array.toml | analog | DRC, LVS and extraction of the drawn hbt_array, and its delta-VBE row |
 | res_array.toml | analog | DRC, LVS and extraction of the drawn res_array, and its R4/R3 row; plants a layout fault (port vias left out) |
 
 Each runs its benches at tt, slow and fast, and amber_ref.toml draws 40 fixed-seed mismatch
 samples for the spread and drift-mismatch rows. The last line of each run is its verdict, and
-only SIGNOFF PASS is signed off. The main configuration ends SIGNOFF OPEN because the items in
-signoff/pending are not built or not met yet: the model row and its parts, and the two
-drift-mismatch rows.
+only SIGNOFF PASS is signed off. signoff/pending still lists the two drift-mismatch rows, which
+are stretch rows, unmet after three recorded attempts, and the extraction of res_array in the
+main configuration, which waits for the tool.
 
 The tool's extraction of res_array leaves each of the 110 rppd bodies as a floating net of
 about 9 fF, held to ground by 1e15 Ohm, besides the body capacitance that the kit's rppd model
@@ -166,10 +193,10 @@ The folders of the project are listed below.
 
 | Folder | Contents |
 |--------|----------|
-| cells/ | one SPICE subcircuit a block, the top level amber_ref.sp, the generator of res_array.sp |
+| cells/ | one SPICE subcircuit a block, the top level amber_ref.sp, the generator of res_array.sp, and the xschem symbol amber_ref.sym |
 | layout/ | draw_core.py, which draws both arrays from the kit's cells |
 | benches/ | plain ngspice testbenches, benches/measure.py, which turns their tables into figures, and the crossing runs |
-| model/ | derive.py, the derivation step of the dev_vbe bench |
+| model/ | the Python model (equations, fit, VREF solution, error budget, yield, noise), its bench and decks, the shared reader of ngspice tables, and derive.py, the derivation step of the dev_vbe bench |
 | signoff/ | the three sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest cases, their inputs in tests/cases/ and the planted faults in tests/faults/ |
-| doc/ | derivation, design review, crossing runs, failure notes, the datasheet curves and the layout images |
+| doc/ | datasheet, derivation, design review, crossing runs, failure notes, the datasheet's curves and the layout images |
