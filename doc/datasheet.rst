@@ -12,8 +12,8 @@ Every figure below names its source. *Transistors* means the whole circuit in ng
 hbt_array extracted from its drawn layout and every other block, res_array among them, on its
 schematic with estimated wire loads (section 11 gives the reason for res_array). *Model* means
 the Python model of model/, fitted at the same corner. Unless a row says otherwise, figures
-come from the sign-off run of 2026-12-25, ``signoff run signoff/amber_ref.toml``, with the
-bench named in the row.
+come from the sign-off in CI's clean-clone run of 2026-12-25, which ran ``signoff run`` on
+each configuration in signoff/, with the bench named in the row.
 
 1 Pins
 ======
@@ -232,8 +232,9 @@ counts (*Derivation of a2, the density ratio and VREF*, section 9).
 4 Typical figures by corner
 ===========================
 
-The main figures at each corner are given below, from the same run. Drift and VREF are at the
-corner's own supply, and noise is at 125 C.
+The main figures at each corner are given below, from the same run, at each corner's own
+supply. Both drift rows come from the model bench, which sweeps the whole circuit and solves
+the model at that supply, and noise is at 125 C.
 
 .. list-table::
    :header-rows: 1
@@ -247,7 +248,7 @@ corner's own supply, and noise is at 125 C.
    * - VREF after EN rises (V)
      - 0.4003
      - 0.4022
-     - 0.3988
+     - 0.3985
      - 0.3968
    * - Drift, transistors (ppm/C)
      - 4.7
@@ -260,10 +261,10 @@ corner's own supply, and noise is at 125 C.
      - 14.7
      - 32.6
    * - Model against transistors (mV)
-     - 0.042
+     - 0.041
      - 0.051
-     - 0.035
-     - 0.043
+     - 0.033
+     - 0.042
    * - Wake (us)
      - 9.9
      - 11.7
@@ -282,7 +283,7 @@ EN low turns every bias line off, pulls VBG, VREF, B2, C2, E1 and BZ to VSS and 
 start-up off. The supply current then falls to 1.1 to 4.9 nA, the highest at fast and 125 C
 (iq bench). Because E1 and BZ are discharged, a short EN-low pulse leaves no charge that could
 hide the zero-current state from the start-up. The wake after 1 us and after 10 us of EN low is
-as long as the first wake.
+about as long as the first wake (section 3).
 
 The wake runs in three stages, timed at the slow corner, where the PTAT-derived currents are
 lowest. The table below gives the time from EN at 50% to each node's last exit from its 1%
@@ -301,9 +302,9 @@ band, the longest of the three EN edges of the wake bench.
    * - VREF settled
      - 11.7
 
-VREF overshoots toward VBE1 while B2 is still low, to about 0.6 V, before it settles. About
-0.6 us after EN rises, the start-up's kick couples E1 down to -0.58 V for about 20 ns (design
-review, RV-8). The wake curve below shows E1, B2 and VREF at slow.
+VREF overshoots toward VBE1 while B2 is still low, to 0.59 V at tt and 0.63 V at slow, before
+it settles. About 0.6 us after EN rises, the start-up's kick couples E1 down to -0.58 V for
+about 20 ns (design review, RV-8). The wake curve below shows E1, B2 and VREF at slow.
 
 .. image:: img/wake.png
 
@@ -324,9 +325,10 @@ section 6). Silicon may tilt differently, which the trim of section 10 can corre
 The model solves the circuit's equations at each temperature. Its parameters come from its own
 device and block sweeps at the same corner: the npn13G2 VBE equation fitted for each role (QY,
 QZ, BJT2) with finite beta, QY's self-heating and BJT2's substrate leakage, r(T) of rppd with
-TC1 and TC2, and the offsets, mirror ratios and resistor ratios of the blocks. It meets the
-transistors within 0.035 to 0.051 mV from -40 to 125 C at every corner. Two systematic terms
-are given below at tt, from the model.
+TC1 and TC2, and the offsets and mirror ratios of the blocks. The resistor ratios are the unit
+counts, which the block sweep confirms within 7 ppm. The model meets the transistors within
+0.033 to 0.051 mV from -40 to 125 C at every corner. Two systematic terms are given below at
+tt, from the model.
 
 .. list-table::
    :header-rows: 1
@@ -348,7 +350,8 @@ are given below at tt, from the model.
 The spread and the drift over mismatch are given below, with the model's 2000 draws beside
 the 40 transistor samples at tt. The model draws the area of every npn13G2 instance, every rppd
 unit, the offsets of amp_sum, of the PTAT loop amplifier and of gm_ref, and the two mirror
-ratios, with the spreads that its own mismatch runs measure (seed 1).
+ratios, with the spreads that its own mismatch runs measure (ngspice seeds 1 to 40, numpy
+seed 1).
 
 .. list-table::
    :header-rows: 1
@@ -531,14 +534,17 @@ matches its schematic in its own sign-off configuration.
 The product has no trim. A one-time trim of a2 can follow later, by switching rppd units of
 R4 and R1 together so that VREF = VBE1 + a2·VBE2 keeps the weight of VBE1 at 1. A change of a2
 by Δa2 adds Δa2 times the slope of VBE2 to the slope of VREF. From the model at tt, VBE2
-falls by 2.06 mV/K, so a step of 0.001 in a2 corrects 2.1 uV/K, about 5.1 ppm/C, and moves
-VREF by 0.56 mV. The widest corner tilt, 32 ppm/C at the crossing, needs about 0.006 of a2.
+falls by 1.78 mV/K at 27 C, so a step of 0.001 in a2 corrects 1.78 uV/K, about 4.5 ppm/C of
+VREF, and moves VREF by 0.55 mV. The widest corner tilt, 32 ppm/C at the crossing, needs
+about 0.007 of a2. The curvature terms of the two VBEs cancel at a2 = -0.582 at every corner
+(model), within 0.02 of the design value, so a trim near -0.6 corrects the tilt and barely
+moves the curvature.
 
 11 Sources of the figures
 =========================
 
-The sign-off run of 2026-12-25 ran every bench of signoff/amber_ref.toml at tt, slow, fast and
-the crossing, with 40 fixed-seed mismatch samples at tt for the spread and the drift over
+The sign-off in CI's clean-clone run of 2026-12-25 ran every bench of signoff/amber_ref.toml
+at tt, slow, fast and the crossing, with 40 fixed-seed mismatch samples at tt for the spread and the drift over
 mismatch, and the model bench at every corner. hbt_array is extracted from the GDS of
 layout/draw_core.py there. res_array stays on its schematic, because the tool's extraction
 leaves each rppd body as a floating net that stalls the drift bench's operating point; its own

@@ -163,5 +163,5 @@ The findings are listed in the following table.
      - VBE equation with the card's depletion charge over VER, fitted for each role around
        its own currents (QY, QZ, BJT2), with finite beta, self-heating and leakage. Offsets,
        mirror ratios and resistor ratios come from block sweeps at the same corner.
-     - model row at every corner: 0.035 to 0.051 mV. The RPTAT fault (one unit short) moves
+     - model row at every corner: 0.033 to 0.051 mV. The RPTAT fault (one unit short) moves
        it to 7.7 mV and is caught.

@@ -10,7 +10,7 @@ roles. One parameter set for all three roles, with q1, still left 96 uV.
 
 The equation now carries q1 with the card's PE and ME, and each role (QY, QZ and BJT2) is
 fitted around its own five currents. The fit then leaves 22 uV for QY and below 1 uV for QZ
-and BJT2 at every corner, and the model meets the whole circuit within 0.035 to 0.051 mV.
+and BJT2 at every corner, and the model meets the whole circuit within 0.033 to 0.051 mV.
 
 The mismatch runs of the error budget first held 40 copies of the PTAT loop, amp_sum and
 gm_ref in one deck. Its operating point took 3 min 35 s, against 1.3 s for a deck of one

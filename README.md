@@ -169,7 +169,8 @@ three configurations in signoff/:
 | res_array.toml | analog | DRC, LVS and extraction of the drawn res_array, and its R4/R3 row; plants a layout fault (port vias left out) |
 
 Each runs its benches at tt, slow and fast, and amber_ref.toml draws 40 fixed-seed mismatch
-samples for the spread and drift-mismatch rows. The last line of each run is its verdict, and
+samples for the spread and drift-mismatch rows. Its model bench draws its own fixed-seed
+mismatch runs at tt for the error budget and the 2000-draw yield. The last line of each run is its verdict, and
 only SIGNOFF PASS is signed off. signoff/pending still lists the two drift-mismatch rows, which
 are stretch rows, unmet after three recorded attempts, and the extraction of res_array in the
 main configuration, which waits for the tool.
@@ -185,7 +186,8 @@ array, stands in for it.
 .ci/run is the CI job. It installs its system and Python packages, runs the tests with `make
 test`, draws the arrays with `make layout`, runs `signoff run` on each configuration in
 signoff/, and prints signoff/pending. A SIGNOFF FAIL fails CI. Its clean-clone run of
-2026-12-25 took 511 s on 8 cores with an empty HOME, which meets the aim of 15 minutes.
+2026-12-25 took 558 s on 8 cores with an empty HOME, which meets the aim of 15 minutes, and
+every configuration ended SIGNOFF PASS.
 
 ## 6 Repository
 
