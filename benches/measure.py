@@ -14,6 +14,7 @@ from typing import NamedTuple
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from model import sweeps                          # noqa: E402
 from model.wrdata import TableError, read_table  # noqa: E402
 
 # -----------------------------------------------------------------------------
@@ -233,33 +234,23 @@ def box_drift(temperature, vref):
         raise MeasureError(f"temperature covers {temperature[0]:g} to {temperature[-1]:g} C, "
                            f"not {TEMP_LOW:g} to {TEMP_HIGH:g} C")
 
-    span = float(temperature[-1] - temperature[0])
-    mean = float(np.trapezoid(vref, temperature) / span)
-    if mean <= 0:
+    if np.trapezoid(vref, temperature) <= 0:
         raise MeasureError("mean VREF is not positive")
-    lowest, highest = float(np.min(vref)), float(np.max(vref))
-    drift = (highest - lowest) / (mean * span) * 1e6
-    return drift, float(np.interp(TEMP_ROOM, temperature, vref)), lowest, highest
+    drift = float(sweeps.box_drift_ppm(temperature, vref)[0])
+    return drift, float(np.interp(TEMP_ROOM, temperature, vref)), float(np.min(vref)), float(np.max(vref))
 
 
-def join_sweeps(sweeps):
+def join_sweeps(pieces):
     """One rising sweep from (temperature, vref) pieces, shared points once.
 
     Each piece starts from an operating point of its own, so a shared point
     that differs by more than SWEEP_MATCH marks two solutions.
     """
-    temperature = np.concatenate([piece for piece, _ in sweeps])
-    vref = np.concatenate([values for _, values in sweeps])
-    order = np.argsort(temperature, kind="stable")
-    temperature, vref = temperature[order], vref[order]
-    repeated = np.flatnonzero(np.diff(temperature) == 0)
-    for k in repeated:
-        if abs(vref[k + 1] - vref[k]) > SWEEP_MATCH:
-            raise MeasureError(f"sweeps differ by {abs(vref[k + 1] - vref[k]) * 1e3:.3g} mV "
-                               f"at {temperature[k]:g} C")
-    keep = np.ones(temperature.size, dtype=bool)
-    keep[repeated + 1] = False
-    return temperature[keep], vref[keep]
+    try:
+        data = sweeps.join_sweeps([np.column_stack(piece) for piece in pieces], SWEEP_MATCH)
+    except TableError as error:
+        raise MeasureError(str(error)) from None
+    return data[:, 0], data[:, 1]
 
 
 def sweep_roughness(temperature, vref):

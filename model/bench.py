@@ -19,6 +19,7 @@ from model import equations as eq                                  # noqa: E402
 from model.fit import FitError, fit_all                            # noqa: E402
 from model.reference import (BLOCK_SWEEPS, ModelError, join,       # noqa: E402
                              nominal_draws, read_blocks, solve)
+from model.sweeps import box_drift_ppm                             # noqa: E402
 from model.wrdata import TableError, read_table                    # noqa: E402
 
 DECKS            = os.path.join(ROOT, "model", "decks")
@@ -146,8 +147,8 @@ def main():
             "err_mv":            float(np.max(np.abs(error_v)) * 1e3),
             "err_27_mv":         abs(at(error_v)) * 1e3,
             "vref27_mv":         at(model["vref"]) * 1e3,
-            "drift_ppm":         float(budget.box_drift_ppm(blocks.temp_c, model["vref"])[0]),
-            "drift_ckt_ppm":     float(budget.box_drift_ppm(blocks.temp_c, vref[np.newaxis])[0]),
+            "drift_ppm":         float(box_drift_ppm(blocks.temp_c, model["vref"])[0]),
+            "drift_ckt_ppm":     float(box_drift_ppm(blocks.temp_c, vref)[0]),
             "a2":                at(model["a2"]),
             "fit_qy_uv":         fitted.residual_v["qy"] * 1e6,
             "fit_qz_uv":         fitted.residual_v["qz"] * 1e6,

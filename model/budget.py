@@ -4,12 +4,11 @@
 
 import numpy as np
 
-from model import equations as eq
 from model.reference import Draws, nominal_draws, solve
+from model.sweeps import box_drift_ppm
 
 DRAWS          = 2000
 SEED           = 1
-SPREAD_LIMIT   = 0.02      # sigma/mean of VREF at 27 C
 DRIFT_LIMIT    = 50.0      # ppm/C, box
 ROOM_C         = 27.0
 
@@ -27,13 +26,6 @@ TERMS = {
     "mirror_i2":   (("ratio_i2",), "ratio_i2"),
 }
 RELATIVE = {"area", "unit_resistor"}
-
-
-def box_drift_ppm(temp_c, vref):
-    """Box drift of each row, (max - min) over mean and span."""
-    span = temp_c[-1] - temp_c[0]
-    mean = np.trapezoid(vref, temp_c, axis=1) / span
-    return (vref.max(axis=1) - vref.min(axis=1)) / (mean * span) * 1e6
 
 
 def slope_ppm(temp_c, vref):

@@ -8,6 +8,7 @@ import numpy as np
 
 from model import equations as eq
 from model.fit import SWEEP_ROWS, TEMP_HIGH, TEMP_LOW, TEMP_SCALES
+from model.sweeps import join_sweeps
 from model.wrdata import TableError, read_table
 
 BLOCK_SWEEPS   = ("model_blocks_hot.txt", "model_blocks_cold.txt")
@@ -70,16 +71,7 @@ def nominal_draws(count=1):
 
 def join(tables):
     """One sweep from -40 to 125 C out of the two sweeps from 25 C."""
-    data = np.vstack([table.data for table in tables])
-    order = np.argsort(data[:, 0], kind="stable")
-    data = data[order]
-    repeated = np.flatnonzero(np.diff(data[:, 0]) == 0)
-    for k in repeated:
-        if np.max(np.abs(data[k + 1, 1:4] - data[k, 1:4])) > SWEEP_MATCH_V:
-            raise TableError(f"block sweeps differ at {data[k, 0]:g} C")
-    keep = np.ones(len(data), dtype=bool)
-    keep[repeated + 1] = False
-    data = data[keep]
+    data = join_sweeps([table.data for table in tables], SWEEP_MATCH_V, compare=3)
     expected = np.linspace(TEMP_LOW, TEMP_HIGH, SWEEP_ROWS)
     if len(data) != SWEEP_ROWS or np.max(np.abs(data[:, 0] - expected)) > 1e-6:
         raise TableError(f"block sweeps do not cover {TEMP_LOW:g} to {TEMP_HIGH:g} C in 5 C steps")
