@@ -162,6 +162,8 @@ def solve(fitted, blocks, draws):
     else:
         raise ModelError("VREF loop did not converge")
 
+    # the ratios hold over temperature, given one column a temperature like the rest
+    ratios = {"a2": eq.a2_weight(k, divider), "k": k, "divider": divider}
     return {"vref": vref, "vbe1": vbe1, "vbe2": vbe2, "unit_current": unit, "i2": i2,
-            "heating_k": rise, "a2": eq.a2_weight(k, divider) + 0 * vref,
-            "k": k + 0 * vref, "divider": divider + 0 * vref}
+            "heating_k": rise,
+            **{name: np.broadcast_to(value, vref.shape) for name, value in ratios.items()}}
