@@ -14,7 +14,7 @@ stability: loop gain of the four loops, Tian probe
 
 * blocks
 XBUF  EN ENH ENB VDD VSS                          en_buf
-XSU   PG ENH ENB VDD VSS                          startup
+XSU   PG E1 ENH ENB VDD VSS                       startup
 XPTAT E1 BZ PG_drv PG ENH ENB VDD VSS             ptat_core
 XSUM  E1 X VBG_drv PG ENH ENB VDD VSS             amp_sum
 XVBE2 C2 B2 B2_drv PG ENH ENB VDD VSS             amp_vbe2

@@ -5,7 +5,7 @@
 
 * blocks
 XBUF  EN ENH ENB VDD VSS                          en_buf
-XSU   PG ENH ENB VDD VSS                          startup
+XSU   PG E1 ENH ENB VDD VSS                       startup
 XPTAT E1 BZ PG PG ENH ENB VDD VSS                 ptat_core
 XSUM  E1 X VBG PG ENH ENB VDD VSS                 amp_sum
 XVBE2 C2 B2 B2 PG ENH ENB VDD VSS                 amp_vbe2

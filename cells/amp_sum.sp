@@ -21,7 +21,7 @@ XM6   OUT D2  VSS VSS sg13_hv_nmos w=4u  l=4u   ; twice M4 per unit of current
 XCC   D2  OUT cap_cmim w=25.8u l=25.8u   ; 1 pF
 
 * power-down, VBG pulled low here
-XST   T   ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u   ; tail node would float
+XST   T   ENB VSS VSS sg13_hv_nmos w=0.5u l=2u     ; tail would float; long, to spare E1 the edge
 XSD1  D1  ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u
 XSD2  D2  ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u
 XSO   OUT ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u

@@ -66,7 +66,7 @@ XRZ12 NR11 NC   VSS rppd w=1u l=48.4u b=0
 XCNB  NC   VSS  cap_cmim w=40u l=40u   ; 2.4 pF
 
 * power-down
-XST   T  ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u   ; tail node would float
+XST   T  ENB VSS VSS sg13_hv_nmos w=0.5u l=2u     ; tail would float; long, to spare E1 the edge
 XSPG  PG ENH VDD VDD sg13_hv_pmos w=0.5u l=0.5u
 XSNB  NB ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u
 XSD1  D1 ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u

@@ -5,7 +5,7 @@
 * weak sink, SN stays low and the kick pulls PG down, so the zero-current
 * state is no operating point. The sense reads current, not E1 or NB, because
 * both also sit low when the core runs too hard.
-.subckt startup PG ENH ENB VDD VSS
+.subckt startup PG E1 ENH ENB VDD VSS
 
 * sense, 1 unit on PG
 XMS   SN PG  VDD VDD sg13_hv_pmos w=4u   l=8u
@@ -23,9 +23,13 @@ XMW6  W5 VDD W6  VSS sg13_hv_nmos w=0.3u l=50u
 XMWS  W6 ENH VSS VSS sg13_hv_nmos w=0.5u l=0.5u   ; enable
 
 * inverter and kick
+* The kick returns its current into E1, not VSS. Turning on, the 24 mirror
+* devices draw their channel charge out of E1 faster than their drain current
+* can refill it, which dragged E1 to -0.58 V and forward-biased QY's collector
+* junction. The kick current now makes up that charge.
 XMIP  KB SN  VDD VDD sg13_hv_pmos w=1u   l=0.5u
 XMIN  KB SN  VSS VSS sg13_hv_nmos w=0.5u l=0.5u
-XMK   PG KB  VSS VSS sg13_hv_nmos w=0.5u l=2u
+XMK   PG KB  E1  VSS sg13_hv_nmos w=2u   l=2u   ; 2u, or NB lags and the wake slows
 
 * power-down
 XSSN  SN ENH VDD VDD sg13_hv_pmos w=0.5u l=0.5u

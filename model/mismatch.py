@@ -87,7 +87,7 @@ def amplifier_deck():
              f"VIN   vin   0  {VREF_V}",
              "VSTEP step  0  0",
              "",
-             "xsu  pg  enh enb vdd 0 startup",
+             "xsu  pg  e1 enh enb vdd 0 startup",
              "xpt  e1m bzm pg pg enh enb vdd 0 ptat_core",
              "viy  e1m e1  0",
              "viz  bzm bz  0"]

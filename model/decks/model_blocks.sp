@@ -11,7 +11,7 @@ VENB  enb  0  0
 
 * PTAT core with its devices
 * Ammeters in E1 and BZ give the 24:1 ratio and the current through RPTAT.
-XSU   pg   enh  enb  vdd 0                     startup
+XSU   pg   e1   enh  enb  vdd 0                startup
 XPTAT e1m  bzm  pg   pg  enh enb vdd 0         ptat_core
 VIY   e1m  e1   0
 VIZ   bzm  bz   0
