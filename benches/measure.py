@@ -37,6 +37,11 @@ CHECK_WAKES    = {"wake_m40.txt": -40.0, "wake_27.txt": 27.0, "wake_125.txt": 12
 CHECK_WINDOW   = 4e-6       # s, settled end of each check wake
 WAKE_STAGES    = {"stage_e1": "v(xdut.e1)", "stage_b2": "v(xdut.b2)"}
 SWEEP_MATCH    = 5e-5       # V, sweeps that share a point must agree
+VREF_LOW       = 0.25       # V, function window of a started core
+VREF_HIGH      = 0.60       # V
+OP_TABLE       = "op.txt"
+OP_SCALES      = ("point",)
+OFF_FLOOR      = -1e-9      # A, lowest disabled current taken as ringing
 
 
 class MeasureError(TableError):
@@ -194,6 +199,31 @@ def segments(time, vref, rising, falling, window, name, state, event):
     return found
 
 
+def edge_lows(time, enable, signal):
+    """Lowest value of a signal after every EN edge, as (rising, edge, low).
+
+    Each edge owns the record up to the next edge or the end, so the
+    start-up kick is held wherever it falls. At the slow corner it comes
+    0.25 to 0.65 us after EN rises, not at the edge itself.
+    """
+    require_rising(time, "time", strict=False)
+    rising, falling, _ = enable_edges(time, enable)
+    edges = sorted([(crossing, True) for crossing in rising] + [(crossing, False) for crossing in falling])
+    if not edges:
+        raise MeasureError("EN has no edge")
+
+    lows = []
+    stops = [crossing for crossing, _ in edges[1:]] + [float(time[-1])]
+    for (edge, up), stop in zip(edges, stops):
+        if stop <= edge:
+            raise MeasureError(f"EN edge at {edge * 1e6:.4g} us is the end of the record")
+        inside = (time > edge) & (time < stop)
+        values = np.concatenate(([np.interp(edge, time, signal)], signal[inside],
+                                 [np.interp(stop, time, signal)]))
+        lows.append((up, edge, float(np.min(values))))
+    return lows
+
+
 # -----------------------------------------------------------------------------
 # recovery from supply events
 # -----------------------------------------------------------------------------
@@ -305,7 +335,53 @@ def supply_current(time, current, enable):
         _, start, stop = interval
         return -average(time, current, stop - QUIET_FRACTION * (stop - start), stop)
 
-    return quiet(high[-1]), quiet(low[-1])
+    on, off = quiet(high[-1]), quiet(low[-1])
+    if on <= 0:
+        raise MeasureError(f"enabled current is {on * 1e6:.4g} uA, so the source delivers none "
+                           "or its sign is reversed")
+
+    # The disabled samples ring from step to step by about 0.5 nA around a
+    # mean of 0.13 nA (iq bench, tt, 27 C), so a mean down to OFF_FLOOR is
+    # printed as it is and anything lower fails.
+    if off < OFF_FLOOR:
+        raise MeasureError(f"disabled current is {off * 1e9:.4g} nA, below {OFF_FLOOR * 1e9:.3g} nA, "
+                           "so its sign is reversed")
+    return on, off
+
+
+# -----------------------------------------------------------------------------
+# operating point of the AC benches
+# -----------------------------------------------------------------------------
+
+def operating_point(path):
+    """VREF in V and supply current in A of the one row of an op table.
+
+    The table holds v(vref) and the current of the supply source, which
+    is negative when the source delivers. A core that has not started (VREF
+    outside the function window) or a current of the wrong sign raises
+    PartialFailure with both figures, so that the AC figures of a dead
+    circuit are never printed.
+    """
+    table = read_table(path, OP_SCALES, minimum_rows=1)
+    if table.scale.size != 1:
+        raise MeasureError(f"{path}: {table.scale.size} rows, one operating point expected")
+    currents = [name for name in table.vectors() if name.startswith("i(") or name.endswith("#branch")]
+    if len(currents) != 1:
+        raise MeasureError(f"{path}: expected one supply current, found {', '.join(currents) or 'none'}")
+    vref = float(table.real("v(vref)")[0])
+    supply = -float(table.real(currents[0])[0])
+
+    figures = [("vref_op_v", vref), ("idd_op_ua", supply * 1e6)]
+    problems = []
+    if not VREF_LOW <= vref <= VREF_HIGH:
+        problems.append(f"VREF at the operating point is {vref:.4g} V, outside {VREF_LOW:g} "
+                        f"to {VREF_HIGH:g} V, so the core has not started")
+    if supply <= 0:
+        problems.append(f"supply current at the operating point is {supply * 1e6:.4g} uA, "
+                        "so the source delivers none or its sign is reversed")
+    if problems:
+        raise PartialFailure(figures, "; ".join(problems))
+    return figures
 
 
 # -----------------------------------------------------------------------------
@@ -475,6 +551,14 @@ def figures_wake(folder, options):
     figures += [(f"t_wake_edge{number}_us", wake.time * 1e6)
                 for number, wake in enumerate(wakes, start=1)]
 
+    # lowest E1 after each EN edge, rises numbered as the wakes
+    lows = edge_lows(table.scale, table.real("v(en)"), table.real(WAKE_STAGES["stage_e1"]))
+    counts = {True: 0, False: 0}
+    for up, _, low in lows:
+        counts[up] += 1
+        figures.append((f"e1_low_{'rise' if up else 'fall'}{counts[up]}_mv", low * 1e3))
+    figures.append(("e1_low_mv", min(low for _, _, low in lows) * 1e3))
+
     # stages: the PTAT core settles E1, then I2 charges C2 and B2 follows
     for stage, node in WAKE_STAGES.items():
         stages = wake_times(table.scale, table.real("v(en)"), table.real(node), options.window)
@@ -518,18 +602,20 @@ def figures_iq(folder, options):
 
 
 def figures_noise(folder, options):
+    point = operating_point(os.path.join(folder, OP_TABLE))
     table = read_table(os.path.join(folder, "noise.txt"), ("frequency",))
-    return [("vn_1k_nv", spot_noise(table.scale, table.real("onoise_spectrum")) * 1e9)]
+    return point + [("vn_1k_nv", spot_noise(table.scale, table.real("onoise_spectrum")) * 1e9)]
 
 
 def figures_psrr(folder, options):
+    point = operating_point(os.path.join(folder, OP_TABLE))
     table = read_table(os.path.join(folder, "psrr.txt"), ("frequency",))
     response = table.complex("v(vref)")
-    return [(name, psrr_db(table.scale, response, at)) for name, at in PSRR_SPOTS.items()]
+    return point + [(name, psrr_db(table.scale, response, at)) for name, at in PSRR_SPOTS.items()]
 
 
 def figures_stability(folder, options):
-    figures, failures = [], []
+    figures, failures = operating_point(os.path.join(folder, OP_TABLE)), []
     for name in options.loops:
         try:
             frequency, v_voltage_run, i_voltage_run = probe_run(os.path.join(folder, f"stb_{name}_v.txt"))
@@ -582,7 +668,7 @@ def parse(arguments):
                         help="run folder (default: $SIGNOFF_DIR)")
     kinds = parser.add_subparsers(dest="kind", required=True, parser_class=Parser)
 
-    wake = kinds.add_parser("wake", help="wake time and final VREF (wake.txt)")
+    wake = kinds.add_parser("wake", help="wake time, final VREF and lowest E1 (wake.txt)")
     wake.add_argument("--window", type=float, default=WAKE_WINDOW,
                       help="seconds averaged for the final value (default: 2e-6)")
     wake.set_defaults(measure=figures_wake)
@@ -591,9 +677,9 @@ def parse(arguments):
     drift = kinds.add_parser("drift", help="box drift and its checks (drift_*.txt, wake_*.txt)")
     drift.set_defaults(measure=figures_drift)
     kinds.add_parser("iq", help="supply current (iq.txt)").set_defaults(measure=figures_iq)
-    kinds.add_parser("noise", help="noise at 1 kHz (noise.txt)").set_defaults(measure=figures_noise)
-    kinds.add_parser("psrr", help="PSRR (psrr.txt)").set_defaults(measure=figures_psrr)
-    stability = kinds.add_parser("stability", help="loop margins (stb_NAME_v.txt, stb_NAME_i.txt)")
+    kinds.add_parser("noise", help="noise at 1 kHz (op.txt, noise.txt)").set_defaults(measure=figures_noise)
+    kinds.add_parser("psrr", help="PSRR (op.txt, psrr.txt)").set_defaults(measure=figures_psrr)
+    stability = kinds.add_parser("stability", help="loop margins (op.txt, stb_NAME_v.txt, stb_NAME_i.txt)")
     stability.add_argument("loops", nargs="+", metavar="NAME")
     stability.set_defaults(measure=figures_stability)
 

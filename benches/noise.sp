@@ -18,6 +18,16 @@ CL    vref 0    2p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+
+* operating point beside the AC figures
+* The op plot takes its first node as scale, so a scale of its own keeps the
+* header of op.txt fixed.
+op
+let point = 0
+setscale point
+wrdata op.txt v(vref) i(vsup)
+
+* output noise
 noise v(vref) vsup dec 20 10 1meg
 setplot noise1
 wrdata noise.txt onoise_spectrum

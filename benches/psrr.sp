@@ -18,6 +18,16 @@ CL    vref 0    2p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+
+* operating point beside the AC figures
+* The op plot takes its first node as scale, so a scale of its own keeps the
+* header of op.txt fixed.
+op
+let point = 0
+setscale point
+wrdata op.txt v(vref) i(vsup)
+
+* response to 1 V on the supply
 ac dec 20 1 10meg
 wrdata psrr.txt v(vref)
 .endc

@@ -63,6 +63,14 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
+* operating point beside the AC figures
+* The op plot takes its first node as scale, so a scale of its own keeps the
+* header of op.txt fixed.
+op
+let point = 0
+setscale point
+wrdata op.txt v(vref) i(vsup)
+
 * The runs are written out loop by loop. A probe name built from a variable
 * inside alter left the sources unaltered, and every table came out zero.
 

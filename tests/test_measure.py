@@ -22,6 +22,7 @@ from measure import MeasureError  # noqa: E402
 
 VDD   = 3.3
 FINAL = 0.4
+IDD   = 67e-6
 US    = 1e-6
 
 # -----------------------------------------------------------------------------
@@ -46,14 +47,18 @@ def write_wrdata(path, scale, values, vectors):
             handle.write(" ".join(f"{value: .8e}" for value in row) + "\n")
 
 
+def write_op(folder, vref=FINAL, current=-IDD):
+    """One operating point as the AC benches write it, scale point."""
+    write_wrdata(folder / "op.txt", "point", [0.0], [("v(vref)", [vref]), ("i(vsup)", [current])])
+
+
 def run(folder, *arguments):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
     return subprocess.run([sys.executable, str(SCRIPT), *arguments], cwd=ROOT, env=environment,
                           capture_output=True, text=True, timeout=120)
 
 
-def figures(result):
-    assert result.returncode == 0, result.stderr
+def printed(result):
     found = {}
     for line in result.stdout.splitlines():
         name, value = line.split(" = ")
@@ -61,9 +66,21 @@ def figures(result):
     return found
 
 
+def figures(result):
+    assert result.returncode == 0, result.stderr
+    return printed(result)
+
+
 def assert_fails(result):
     assert result.returncode != 0
     assert result.stdout == ""
+    assert len(result.stderr.strip().splitlines()) == 1, result.stderr
+
+
+def assert_fails_beside_op(result):
+    """Failed, and printed no figure but those of the operating point."""
+    assert result.returncode != 0
+    assert set(printed(result)) <= {"vref_op_v", "idd_op_ua"}, result.stdout
     assert len(result.stderr.strip().splitlines()) == 1, result.stderr
 
 
@@ -161,7 +178,57 @@ def test_wake_cli_figures(tmp_path):
     assert found["t_wake_edge3_us"] == pytest.approx(5.5, abs=1e-5)
     assert found["t_stage_e1_us"] == pytest.approx(19.0, abs=1e-5)
     assert found["t_stage_b2_us"] == pytest.approx(20.0, abs=1e-3)
-    assert len(found) == 7
+    assert len(found) == 13
+
+
+def kicked_e1(time, enable, rise_lows, fall_lows, delay=0.6 * US):
+    """E1 kicked for 20 ns at `delay` after each rise and for 3 ns at each fall.
+
+    The dips reach the given lows, in the order of the edges. E1 climbs to
+    0.8 V within 1 us of its kick and falls to 0 V 10 ns after EN.
+    """
+    rising, falling, _ = measure.enable_edges(time, enable)
+    knots = [(0.0, 0.0)]
+    for edge, low in zip(rising, rise_lows):
+        knots += [(edge, 0.0), (edge + delay - 10e-9, 0.0), (edge + delay, low),
+                  (edge + delay + 10e-9, 0.0), (edge + delay + 1 * US, 0.8)]
+    for edge, low in zip(falling, fall_lows):
+        knots += [(edge, 0.8), (edge + 3e-9, low), (edge + 10e-9, 0.0)]
+    knots.append((time[-1], 0.8 if rising[-1] > falling[-1] else 0.0))
+    grid = np.unique(np.concatenate((time, [at for at, _ in knots])))
+    return grid, np.interp(grid, time, enable), piecewise(knots, grid)
+
+
+@pytest.mark.parametrize("rise_lows, fall_lows", [((-0.58, -0.31, -0.12), (-0.102, -0.041)),
+                                                  ((-0.12, -0.31, -0.58), (-0.041, -0.102))],
+                         ids=["deepest_first", "deepest_last"])
+def test_wake_lowest_e1_per_edge(tmp_path, rise_lows, fall_lows):
+    time, enable, vref = three_edges((2 * US, 5 * US, 20 * US))
+    grid, enable_grid, e1 = kicked_e1(time, enable, rise_lows, fall_lows)
+    lows = measure.edge_lows(grid, enable_grid, e1)
+    assert [up for up, _, _ in lows] == [True, False, True, False, True]
+    assert [edge for _, edge, _ in lows] == pytest.approx([5 * US, 45 * US, 46 * US, 80 * US, 90 * US],
+                                                          abs=1e-12)
+    assert [low for _, _, low in lows] == pytest.approx(
+        [rise_lows[0], fall_lows[0], rise_lows[1], fall_lows[1], rise_lows[2]], abs=1e-12)
+
+    write_wrdata(tmp_path / "wake.txt", "time", grid,
+                 [("v(en)", enable_grid), ("v(vref)", np.interp(grid, time, vref)),
+                  ("v(xdut.e1)", e1), ("v(xdut.b2)", np.interp(grid, time, vref))])
+    found = figures(run(tmp_path, "wake"))
+    expected = {f"e1_low_rise{number}_mv": low * 1e3 for number, low in enumerate(rise_lows, start=1)}
+    expected |= {f"e1_low_fall{number}_mv": low * 1e3 for number, low in enumerate(fall_lows, start=1)}
+    expected["e1_low_mv"] = -580.0
+    assert {name: value for name, value in found.items() if name.startswith("e1_")} == \
+        pytest.approx(expected, abs=1e-6)
+
+
+def test_wake_late_kick_belongs_to_its_edge():
+    # kicks 20 us after EN rises, still ahead of the next edge
+    time, enable, _ = three_edges((2 * US, 5 * US, 20 * US))
+    grid, enable_grid, e1 = kicked_e1(time, enable, (-0.5, -0.2, -0.3), (-0.01, -0.02), delay=20 * US)
+    assert [low for _, _, low in measure.edge_lows(grid, enable_grid, e1)] == \
+        pytest.approx([-0.5, -0.01, -0.2, -0.02, -0.3], abs=1e-12)
 
 
 def test_wake_enable_starting_high():
@@ -433,6 +500,29 @@ def test_iq_last_quarters(tmp_path):
     assert found == pytest.approx({"idd_ua": 50.0, "idd_off_na": 20.0}, rel=1e-6)
 
 
+def test_iq_reversed_source_fails(tmp_path):
+    time, current, enable = iq_record()
+    with pytest.raises(MeasureError, match="enabled current"):
+        measure.supply_current(time, -current, enable)
+
+    write_wrdata(tmp_path / "iq.txt", "time", time, [("i(vdd)", -current), ("v(en)", enable)])
+    assert_fails(run(tmp_path, "iq"))
+
+
+@pytest.mark.parametrize("disabled, passes", [(0.4e-9, True), (-0.5e-9, True), (-1.5e-9, False),
+                                              (-20e-9, False)])
+def test_iq_disabled_sign(tmp_path, disabled, passes):
+    time, current, enable = iq_record()
+    current[time >= 300.01 * US] = -disabled
+    write_wrdata(tmp_path / "iq.txt", "time", time, [("i(vdd)", current), ("v(en)", enable)])
+    result = run(tmp_path, "iq")
+    if passes:
+        assert figures(result) == pytest.approx({"idd_ua": 50.0, "idd_off_na": disabled * 1e9}, rel=1e-6)
+    else:
+        assert_fails(result)
+        assert "disabled current" in result.stderr
+
+
 def test_iq_missing_intervals_fail():
     time, current, enable = iq_record()
     with pytest.raises(MeasureError, match="no real edges"):
@@ -455,7 +545,9 @@ def test_noise_log_log(tmp_path):
     assert measure.spot_noise(frequency, density) == pytest.approx(200e-9, rel=1e-9)
 
     write_wrdata(tmp_path / "noise.txt", "frequency", frequency, [("onoise_spectrum", density)])
-    assert figures(run(tmp_path, "noise")) == pytest.approx({"vn_1k_nv": 200.0}, rel=1e-6)
+    write_op(tmp_path)
+    assert figures(run(tmp_path, "noise")) == pytest.approx(
+        {"vref_op_v": FINAL, "idd_op_ua": 67.0, "vn_1k_nv": 200.0}, rel=1e-6)
 
 
 def test_noise_outside_record_fails():
@@ -468,14 +560,127 @@ def test_psrr_complex_response(tmp_path):
     frequency = 1.3 * 10 ** (np.arange(0, 6 * 7) / 7)
     response = 1e-3 * (frequency / 100) ** 0.5 * np.exp(1j * math.radians(60))
     write_wrdata(tmp_path / "psrr.txt", "frequency", frequency, [("v(vref)", response)])
+    write_op(tmp_path)
     found = figures(run(tmp_path, "psrr"))
-    assert found == pytest.approx({"psrr_100hz_db": 60.0, "psrr_1k_db": 50.0}, abs=1e-5)
+    assert found == pytest.approx({"vref_op_v": FINAL, "idd_op_ua": 67.0,
+                                   "psrr_100hz_db": 60.0, "psrr_1k_db": 50.0}, abs=1e-5)
 
 
 def test_psrr_real_column_fails(tmp_path):
     frequency = np.logspace(0, 6, 61)
     write_wrdata(tmp_path / "psrr.txt", "frequency", frequency, [("v(vref)", np.full(61, 1e-3))])
+    write_op(tmp_path)
     assert_fails(run(tmp_path, "psrr"))
+
+
+# -----------------------------------------------------------------------------
+# operating point of the AC benches
+# -----------------------------------------------------------------------------
+
+OP_KINDS = ("noise", "psrr", "stability")
+
+
+def write_ac_run(folder, kind):
+    """Sound AC tables of one bench, without op.txt."""
+    if kind == "stability":
+        write_probe(folder, "sum", one_port_loop(FREQUENCY, two_pole(FREQUENCY), True))
+        return ["stability", "sum"]
+    scale, vectors = GOOD[kind]
+    values, columns = good_table(kind)
+    write_wrdata(folder / f"{kind}.txt", scale, values, list(zip([name for name, _ in vectors], columns)))
+    return [kind]
+
+
+@pytest.mark.parametrize("kind", OP_KINDS)
+def test_op_sound_point_printed(tmp_path, kind):
+    arguments = write_ac_run(tmp_path, kind)
+    write_op(tmp_path, 0.3968, -52.7e-6)
+    found = figures(run(tmp_path, *arguments))
+    assert found["vref_op_v"] == pytest.approx(0.3968, rel=1e-9)
+    assert found["idd_op_ua"] == pytest.approx(52.7, rel=1e-9)
+    assert len(found) > 2
+
+
+@pytest.mark.parametrize("vref", [0.0, 2e-3, 0.249, 0.601, 1.2])
+@pytest.mark.parametrize("kind", OP_KINDS)
+def test_op_dead_core_fails(tmp_path, kind, vref):
+    arguments = write_ac_run(tmp_path, kind)
+    write_op(tmp_path, vref, -1e-9)
+    result = run(tmp_path, *arguments)
+    assert_fails_beside_op(result)
+    assert "has not started" in result.stderr
+    assert printed(result) == pytest.approx({"vref_op_v": vref, "idd_op_ua": 1e-3}, rel=1e-6)
+
+
+@pytest.mark.parametrize("current", [67e-6, 0.0])
+@pytest.mark.parametrize("kind", OP_KINDS)
+def test_op_wrong_sign_fails(tmp_path, kind, current):
+    arguments = write_ac_run(tmp_path, kind)
+    write_op(tmp_path, FINAL, current)
+    result = run(tmp_path, *arguments)
+    assert_fails_beside_op(result)
+    assert "sign is reversed" in result.stderr
+
+
+def damage_op(folder, damage):
+    path = folder / "op.txt"
+    if damage == "missing":
+        return
+    if damage == "two_rows":
+        write_wrdata(path, "point", [0.0, 1.0], [("v(vref)", [FINAL] * 2), ("i(vsup)", [-IDD] * 2)])
+    elif damage == "no_vref":
+        write_wrdata(path, "point", [0.0], [("v(xdut.e1)", [FINAL]), ("i(vsup)", [-IDD])])
+    elif damage == "no_current":
+        write_wrdata(path, "point", [0.0], [("v(vref)", [FINAL]), ("v(vdd)", [VDD])])
+    elif damage == "two_currents":
+        write_wrdata(path, "point", [0.0], [("v(vref)", [FINAL]), ("i(vsup)", [-IDD]),
+                                             ("i(vens)", [-1e-9])])
+    elif damage == "other_scale":
+        write_wrdata(path, "sup", [VDD], [("v(vref)", [FINAL]), ("i(vsup)", [-IDD])])
+    elif damage == "header_only":
+        path.write_text("point v(vref) i(vsup)\n")
+    else:
+        write_op(folder)
+        header, row = path.read_text().splitlines()
+        fields = row.split()
+        fields[1] = {"text": "4.0e-01x", "nan": "nan", "short_row": ""}[damage]
+        path.write_text(header + "\n" + " ".join(fields) + "\n")
+
+
+@pytest.mark.parametrize("damage", ["missing", "two_rows", "no_vref", "no_current", "two_currents",
+                                    "other_scale", "header_only", "text", "nan", "short_row"])
+@pytest.mark.parametrize("kind", OP_KINDS)
+def test_op_missing_or_garbled_fails(tmp_path, kind, damage):
+    arguments = write_ac_run(tmp_path, kind)
+    damage_op(tmp_path, damage)
+    result = run(tmp_path, *arguments)
+    assert_fails(result)
+    assert "op.txt" in result.stderr
+
+
+@pytest.mark.parametrize("bottom, passes", [(1.6e3, True), (10.0, False)], ids=["started", "dead"])
+@pytest.mark.parametrize("kind", ["noise", "psrr"])
+def test_op_ngspice_bench_control(tmp_path, kind, bottom, passes):
+    # the bench's own deck, on a 12k divider behind RSUP in place of the core
+    assert shutil.which("ngspice"), "ngspice is not installed"
+    deck = (ROOT / "benches" / f"{kind}.sp").read_text()
+    assert deck.count(".include cells/amber_ref.sp") == 1
+    deck = deck.replace(".include cells/amber_ref.sp",
+                        f".param vdd=3.3 bottom={bottom:g}\n.include {CASES / 'amber_ref_divider.sp'}")
+    (tmp_path / "bench.sp").write_text(deck)
+    simulation = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=tmp_path,
+                                capture_output=True, text=True, timeout=120)
+    assert simulation.returncode == 0, simulation.stdout + simulation.stderr
+
+    result = run(tmp_path, kind)
+    current = 3.3 / (10 + 12e3 + bottom)
+    if passes:
+        found = figures(result)
+        assert found["vref_op_v"] == pytest.approx(current * bottom, rel=1e-6)
+        assert found["idd_op_ua"] == pytest.approx(current * 1e6, rel=1e-6)
+    else:
+        assert_fails_beside_op(result)
+        assert "has not started" in result.stderr
 
 
 # -----------------------------------------------------------------------------
@@ -570,6 +775,7 @@ def write_probe(folder, name, quantities):
 def test_stability_cli_per_loop(tmp_path):
     write_probe(tmp_path, "ptat", one_port_loop(FREQUENCY, two_pole(FREQUENCY), True))
     write_probe(tmp_path, "gm", one_port_loop(FREQUENCY, two_pole(FREQUENCY, 100.0), False))
+    write_op(tmp_path)
     found = figures(run(tmp_path, "stability", "ptat", "gm"))
 
     _, margin_ptat = two_pole_margins(LOOP_GAIN, POLE_1, POLE_2)
@@ -579,7 +785,8 @@ def test_stability_cli_per_loop(tmp_path):
     assert found["dcgain_ptat_db"] == pytest.approx(60.0, abs=1e-3)
     assert found["dcgain_gm_db"] == pytest.approx(40.0, abs=1e-3)
     assert set(found) == {f"{figure}_{loop}_{unit}" for loop in ("ptat", "gm")
-                          for figure, unit in (("pm", "deg"), ("ugf", "hz"), ("dcgain", "db"))}
+                          for figure, unit in (("pm", "deg"), ("ugf", "hz"), ("dcgain", "db"))} \
+        | {"vref_op_v", "idd_op_ua"}
 
     partial = run(tmp_path, "stability", "ptat", "sum")
     assert partial.returncode != 0
@@ -592,6 +799,7 @@ def test_stability_ngspice_two_pole(tmp_path):
     simulation = subprocess.run(["ngspice", "-b", str(CASES / "stb_two_pole.sp")], cwd=tmp_path,
                                 capture_output=True, text=True, timeout=300)
     assert simulation.returncode == 0, simulation.stdout + simulation.stderr
+    write_op(tmp_path)
     found = figures(run(tmp_path, "stability", "fwd", "rev"))
 
     # 100 / ((1 + s 10k 10n) (1 + s 1k 1n))
@@ -648,6 +856,8 @@ def write_kind(folder, kind, damage=None):
         temperature = np.arange(-40.0, 125.0 + 2.5, 5.0)
         write_drift_run(folder, temperature, FINAL + 1e-6 * temperature)
     write_wrdata(table, scale, values, list(zip(names, columns)))
+    if kind in ("noise", "psrr"):
+        write_op(folder)
     if damage in ("text", "nan", "short_row", "one_row"):
         lines = table.read_text().splitlines()
         row = lines[len(lines) // 2].split()
@@ -679,13 +889,14 @@ def test_bad_table_fails(tmp_path, kind, damage):
 
 def test_stability_garbled_fails(tmp_path):
     write_probe(tmp_path, "sum", one_port_loop(FREQUENCY, two_pole(FREQUENCY), True))
+    write_op(tmp_path)
     path = tmp_path / "stb_sum_i.txt"
     lines = path.read_text().splitlines()
     lines[0] = lines[0].replace("i(vstb_sum)", "v(xdut.out)")
     path.write_text("\n".join(lines) + "\n")
-    assert_fails(run(tmp_path, "stability", "sum"))
+    assert_fails_beside_op(run(tmp_path, "stability", "sum"))
 
-    assert_fails(run(tmp_path, "stability", "vbe2"))
+    assert_fails_beside_op(run(tmp_path, "stability", "vbe2"))
 
 
 def test_cli_usage_errors(tmp_path):
