@@ -27,7 +27,6 @@ TOP              = os.path.join(ROOT, "cells", "amber_ref.sp")
 CIRCUIT_SWEEPS   = ("model_circuit_hot.txt", "model_circuit_cold.txt")
 NOISE_LINE       = "wrdata model_noise.txt onoise_spectrum"
 AMPLIFIER_SEEDS  = range(1, mismatch.AMPLIFIER_COPIES + 1)
-TYPICAL          = {"SIGNOFF_PROCESS": "tt", "SIGNOFF_RES": "typ", "SIGNOFF_HBT": "typ"}
 NGSPICE_FAILURES = re.compile(r"error|aborted|interrupted|without convergence|no convergence|"
                               r"timestep too small|is not available|no such vector", re.IGNORECASE)
 
@@ -94,10 +93,6 @@ def circuit_deck(groups):
     if text.count(NOISE_LINE) != 1:
         raise BenchError("model_circuit.sp has no noise line to extend")
     return text.replace(NOISE_LINE, "\n".join(noise.wrdata_lines(groups)))
-
-
-def typical_corner():
-    return all(os.environ.get(name) == value for name, value in TYPICAL.items())
 
 
 def print_figures(figures):
@@ -182,37 +177,36 @@ def main():
         figures.update({f"noise_ckt_{group}_nv": value * 1e9 for group, value in shares.items()})
         figures.update({f"noise_model_{source}_nv": value * 1e9 for source, value in sources.items()})
 
-        # mismatch, error budget and yield at the typical corner
-        if typical_corner():
-            with open(header) as handle:
-                corner_header = handle.read()
-            devices = with_header(mismatch.device_deck(), ["mismatch_header_1.spice"])
-            write(folder, "mismatch_header_1.spice", mismatch.mismatch_header(corner_header, 1))
-            run(folder, "model_mismatch_devices", devices)
-            tables = []
-            for seed in AMPLIFIER_SEEDS:
-                seed_header = f"mismatch_header_{seed}.spice"
-                write(folder, seed_header, mismatch.mismatch_header(corner_header, seed))
-                name = f"model_mismatch_amplifiers_{seed}"
-                text = with_header(mismatch.amplifier_deck(), [seed_header, netlist])
-                run(folder, name, text.replace(mismatch.AMPLIFIER_TABLE, f"{name}.txt"))
-                tables.append(os.path.join(folder, f"{name}.txt"))
-            spreads = mismatch.spreads(os.path.join(folder, mismatch.DEVICE_TABLE), tables)
-            figures.update({
-                "sigma_area_pct":         spreads.area * 100,
-                "sigma_unit_r_pct":       spreads.unit_resistor * 100,
-                "sigma_offset_sum_uv":    spreads.offset_sum_v * 1e6,
-                "sigma_offset_ptat_uv":   spreads.offset_ptat_v * 1e6,
-                "sigma_offset_gm_uv":     spreads.offset_gm_v * 1e6,
-                "sigma_mirror_ptat_pct":  spreads.ratio_ptat * 100,
-                "sigma_mirror_i2_pct":    spreads.ratio_i2 * 100,
-            })
-            figures.update(budget.budget_figures(fitted, blocks, spreads))
-            mc, room_draws, drift_draws = budget.yield_figures(fitted, blocks, spreads)
-            figures.update(mc)
-            np.savetxt(os.path.join(folder, "model_draws.txt"),
-                       np.column_stack([room_draws, drift_draws]),
-                       header="vref27_v drift_ppm", comments="")
+        # mismatch, error budget and yield at this corner
+        with open(header) as handle:
+            corner_header = handle.read()
+        devices = with_header(mismatch.device_deck(), ["mismatch_header_1.spice"])
+        write(folder, "mismatch_header_1.spice", mismatch.mismatch_header(corner_header, 1))
+        run(folder, "model_mismatch_devices", devices)
+        tables = []
+        for seed in AMPLIFIER_SEEDS:
+            seed_header = f"mismatch_header_{seed}.spice"
+            write(folder, seed_header, mismatch.mismatch_header(corner_header, seed))
+            name = f"model_mismatch_amplifiers_{seed}"
+            text = with_header(mismatch.amplifier_deck(), [seed_header, netlist])
+            run(folder, name, text.replace(mismatch.AMPLIFIER_TABLE, f"{name}.txt"))
+            tables.append(os.path.join(folder, f"{name}.txt"))
+        spreads = mismatch.spreads(os.path.join(folder, mismatch.DEVICE_TABLE), tables)
+        figures.update({
+            "sigma_area_pct":         spreads.area * 100,
+            "sigma_unit_r_pct":       spreads.unit_resistor * 100,
+            "sigma_offset_sum_uv":    spreads.offset_sum_v * 1e6,
+            "sigma_offset_ptat_uv":   spreads.offset_ptat_v * 1e6,
+            "sigma_offset_gm_uv":     spreads.offset_gm_v * 1e6,
+            "sigma_mirror_ptat_pct":  spreads.ratio_ptat * 100,
+            "sigma_mirror_i2_pct":    spreads.ratio_i2 * 100,
+        })
+        figures.update(budget.budget_figures(fitted, blocks, spreads))
+        mc, room_draws, drift_draws = budget.yield_figures(fitted, blocks, spreads)
+        figures.update(mc)
+        np.savetxt(os.path.join(folder, "model_draws.txt"),
+                   np.column_stack([room_draws, drift_draws]),
+                   header="vref27_v drift_ppm", comments="")
     except (BenchError, FitError, ModelError, TableError, OSError, ValueError) as error:
         print(f"bench.py: error: {error}", file=sys.stderr)
         return 1

@@ -70,6 +70,7 @@ def yield_figures(fitted, blocks, spreads):
         "mc_drift_sigma_ppm":   float(np.std(drift, ddof=1)),
         "mc_drift_worst_ppm":   float(np.max(drift)),
         "mc_drift_yield_pct":   float(np.mean(drift <= DRIFT_LIMIT) * 100),
+        "mc_drift_over_pct":    float(np.mean(drift > DRIFT_LIMIT) * 100),
     }, room, drift
 
 
