@@ -14,7 +14,7 @@ IQY   0   e1  {qy_total}
 IQZ   0   bz  {qz_total}
 IC2   0   c2  150n
 VCB2  c2  b2  0
-XDUT  e1 bz 0 c2 b2 0 hbt_array
+XDUT  e1 bz 0 c2 b2 0 0 0 hbt_array
 
 * thermal voltage at the run's temperature
 BVT   vt  0   v = 8.617333e-5 * (temper + 273.15)

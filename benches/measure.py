@@ -406,7 +406,7 @@ def probe_run(path):
 
 HBT_NETLIST   = "cells/hbt_array.sp"
 RES_GENERATOR = "cells/gen_res_array.py"
-QY_NODES      = ("E1", "E1", "VSS", "VSS")
+QY_NODES      = ("E1", "E1", "VSSQY", "VSS")
 QZ_NODES      = ("BZ", "BZ", "EZ", "VSS")
 RATIOS        = (("r4_r3", "R4", "R3"), ("r1_r2", "R1", "R2"))
 

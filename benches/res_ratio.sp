@@ -4,7 +4,7 @@ res_ratio: R4/R3 and R1/R2 of res_array at DC
 * ---------------------------------------------------------------------------
 .include cells/res_array.sp
 
-* every port held by a source, 0.1 V on X or on VREF
+* every port held by a source, 0.1 V on X or on VREF, the returns on VVSS
 VEZ   ez    0  0
 VB2   b2    0  0
 VX    x     0  0.1
@@ -13,7 +13,7 @@ VVREF vref  0  0
 VRT   rt    0  0
 VVSS  vss   0  0
 
-XDUT  ez b2 x vbg vref rt vss res_array
+XDUT  ez b2 x vbg vref rt vss vss vss vss res_array
 
 .control
 set num_threads=1

@@ -10,14 +10,18 @@ UNIT = "rppd w=1u l=48.4u b=0"
 
 # name, from, to, units, reason
 STRINGS = [
-    ("RPTAT", "EZ",  "VSS",  5, "dVBE over RPTAT sets 1.75 uA in QZ"),
+    ("RPTAT", "EZ",  "VSSPT", 5, "dVBE over RPTAT sets 1.75 uA in QZ"),
     ("R3",    "B2",  "X",   16, "k = R4/R3 = 24/16, a2 = -0.6"),
     ("R4",    "X",   "VBG", 24, "k = R4/R3 = 24/16, a2 = -0.6"),
     ("R1",    "VBG", "VREF", 24, "R1/R2 = R4/R3, VREF = VBG/(1+k)"),
-    ("R2",    "VREF", "VSS", 16, "R1/R2 = R4/R3, VREF = VBG/(1+k)"),
-    ("R5",    "RT",  "VSS", 22, "IT = VREF/R5, sets the BJT2 density"),
+    ("R2",    "VREF", "VSSR2", 16, "R1/R2 = R4/R3, VREF = VBG/(1+k)"),
+    ("R5",    "RT",  "VSSR5", 22, "IT = VREF/R5, sets the BJT2 density"),
 ]
 DUMMIES = 4
+
+# The feet of RPTAT, R2 and R5 carry signal current and leave on ports of their
+# own. VSS holds the tie ring, the dummies and every rppd bulk.
+PORTS = ["EZ", "B2", "X", "VBG", "VREF", "RT", "VSSPT", "VSSR2", "VSSR5", "VSS"]
 
 
 def lines():
@@ -27,7 +31,7 @@ def lines():
         "* " + "-" * 75,
         "* Written by cells/gen_res_array.py; edit the script, not this file.",
         "* Unit: rppd 1 um by 48.4 um, 12.5 kOhm at 27 C.",
-        ".subckt res_array EZ B2 X VBG VREF RT VSS",
+        ".subckt res_array " + " ".join(PORTS),
     ]
     for name, start, end, units, reason in STRINGS:
         out += ["", f"* {name}, {units} units, {reason}"]

@@ -3,14 +3,14 @@
 * ---------------------------------------------------------------------------
 * Written by cells/gen_res_array.py; edit the script, not this file.
 * Unit: rppd 1 um by 48.4 um, 12.5 kOhm at 27 C.
-.subckt res_array EZ B2 X VBG VREF RT VSS
+.subckt res_array EZ B2 X VBG VREF RT VSSPT VSSR2 VSSR5 VSS
 
 * RPTAT, 5 units, dVBE over RPTAT sets 1.75 uA in QZ
 XRPTAT_01 EZ rptat_1 VSS rppd w=1u l=48.4u b=0
 XRPTAT_02 rptat_1 rptat_2 VSS rppd w=1u l=48.4u b=0
 XRPTAT_03 rptat_2 rptat_3 VSS rppd w=1u l=48.4u b=0
 XRPTAT_04 rptat_3 rptat_4 VSS rppd w=1u l=48.4u b=0
-XRPTAT_05 rptat_4 VSS VSS rppd w=1u l=48.4u b=0
+XRPTAT_05 rptat_4 VSSPT VSS rppd w=1u l=48.4u b=0
 
 * R3, 16 units, k = R4/R3 = 24/16, a2 = -0.6
 XR3_01 B2 r3_1 VSS rppd w=1u l=48.4u b=0
@@ -98,7 +98,7 @@ XR2_12 r2_11 r2_12 VSS rppd w=1u l=48.4u b=0
 XR2_13 r2_12 r2_13 VSS rppd w=1u l=48.4u b=0
 XR2_14 r2_13 r2_14 VSS rppd w=1u l=48.4u b=0
 XR2_15 r2_14 r2_15 VSS rppd w=1u l=48.4u b=0
-XR2_16 r2_15 VSS VSS rppd w=1u l=48.4u b=0
+XR2_16 r2_15 VSSR2 VSS rppd w=1u l=48.4u b=0
 
 * R5, 22 units, IT = VREF/R5, sets the BJT2 density
 XR5_01 RT r5_1 VSS rppd w=1u l=48.4u b=0
@@ -122,7 +122,7 @@ XR5_18 r5_17 r5_18 VSS rppd w=1u l=48.4u b=0
 XR5_19 r5_18 r5_19 VSS rppd w=1u l=48.4u b=0
 XR5_20 r5_19 r5_20 VSS rppd w=1u l=48.4u b=0
 XR5_21 r5_20 r5_21 VSS rppd w=1u l=48.4u b=0
-XR5_22 r5_21 VSS VSS rppd w=1u l=48.4u b=0
+XR5_22 r5_21 VSSR5 VSS rppd w=1u l=48.4u b=0
 
 * dummies, one at each end of the rows
 XRD1 VSS VSS VSS rppd w=1u l=48.4u b=0

@@ -7,15 +7,21 @@ repository root with the KLayout Python module."""
 
 import argparse
 import importlib.util
+import math
 import os
 import pathlib
 import sys
 import tempfile
 
 import klayout.db as db
+import numpy
 
 KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 OUT = pathlib.Path("build/gds")
+
+# Typical sheet and via resistances come from the extraction section of the
+# kit's Magic tech file, in milliohms, first of its corners.
+EXTRACT = KIT / "libs.tech/magic/ihp-sg13g2-extract.tech"
 
 # -----------------------------------------------------------------------------
 # layers and rules
@@ -117,18 +123,83 @@ def tie_ring(cell, inner, width, implant):
 
 
 # -----------------------------------------------------------------------------
+# return resistance from the drawn metal
+# -----------------------------------------------------------------------------
+
+
+def kit_ohms():
+    """Ohms per square of Metal1 and Metal2, and per Via1 cut."""
+    names = {"(allm1)/metal1": METAL1, "(allm2)/metal2": METAL2, "via1": VIA1}
+    ohms = {}
+    for line in EXTRACT.read_text().splitlines():
+        words = line.split()
+        if len(words) >= 3 and words[0] in ("resist", "contact") and words[1] in names:
+            ohms.setdefault(names[words[1]], float(words[2]) / 1000)
+    if len(ohms) != len(names):
+        raise SystemExit(f"{EXTRACT}: no typical value for {', '.join(set(names) - set(ohms))}")
+    return ohms
+
+
+class Network:
+    """Resistors between points of the drawn metal, each point named by its layer and place."""
+
+    def __init__(self, ohms):
+        self.ohms = ohms
+        self.edges = []
+
+    def wire(self, layer, points, width):
+        """A straight wire through the points, counted in squares from point to point."""
+        points = sorted({(round(x, 3), round(y, 3)) for x, y in points})
+        for (x1, y1), (x2, y2) in zip(points, points[1:]):
+            squares = math.hypot(x2 - x1, y2 - y1) / width
+            self.edges.append(((layer, x1, y1), (layer, x2, y2), squares * self.ohms[layer]))
+
+    def vias(self, x, y, count=1):
+        x, y = round(x, 3), round(y, 3)
+        self.edges.append(((METAL1, x, y), (METAL2, x, y), self.ohms[VIA1] / count))
+
+    def effective(self, devices, port):
+        """Effective resistance from the port to the devices."""
+        nodes = sorted({node for a, b, _ in self.edges for node in (a, b)})
+        index = {node: k for k, node in enumerate(nodes)}
+        devices = [(layer, round(x, 3), round(y, 3)) for layer, x, y in devices]
+        port = (port[0], round(port[1], 3), round(port[2], 3))
+        if port not in index or any(device not in index for device in devices):
+            raise SystemExit("return network: the port or a device is not on the drawn metal")
+        conductance = numpy.zeros((len(nodes), len(nodes)))
+        for a, b, ohms in self.edges:
+            i, j = index[a], index[b]
+            conductance[i, i] += 1 / ohms
+            conductance[j, j] += 1 / ohms
+            conductance[i, j] -= 1 / ohms
+            conductance[j, i] -= 1 / ohms
+        # One ampere shared equally by the devices, the port held at zero: the mean
+        # voltage of the devices is then the resistance in series with them.
+        current = numpy.zeros(len(nodes))
+        for device in devices:
+            current[index[device]] += 1 / len(devices)
+        kept = [k for k in range(len(nodes)) if k != index[port]]
+        try:
+            voltage = numpy.linalg.solve(conductance[numpy.ix_(kept, kept)], current[kept])
+        except numpy.linalg.LinAlgError:
+            raise SystemExit("return network: a device is not joined to its port") from None
+        voltage = dict(zip(kept, voltage))
+        return sum(voltage[index[device]] for device in devices) / len(devices)
+
+
+# -----------------------------------------------------------------------------
 # hbt_array
 # -----------------------------------------------------------------------------
 
 # nodes (C B E S) of each group, as in cells/hbt_array.sp
 GROUPS = {
-    ("E1", "E1", "VSS", "VSS"):   "QY",
+    ("E1", "E1", "VSSQY", "VSS"): "QY",
     ("BZ", "BZ", "EZ", "VSS"):    "QZ",
-    ("C2", "B2", "VSS", "VSS"):   "BJT2",
+    ("C2", "B2", "VSSQ2", "VSS"): "BJT2",
     ("VSS", "VSS", "VSS", "VSS"): "dummy",
 }
-NETS  = ["VSS", "E1", "BZ", "EZ", "C2", "B2"]
-PORTS = ["E1", "BZ", "EZ", "C2", "B2"]
+NETS  = ["VSS", "E1", "BZ", "EZ", "C2", "B2", "VSSQ2"]
+PORTS = ["E1", "BZ", "EZ", "C2", "B2", "VSSQ2"]
 
 # npn13G2 of the kit: outline, terminal strips on Metal1, emitter pad on Metal2
 PITCH_X     = 6.7     # pSD rings abut
@@ -143,6 +214,10 @@ SPINE       = 0.6     # Metal2 spines at the left side
 HBT_WIRE    = 0.3
 HBT_RING    = 0.6     # tie ring width
 HBT_IMPLANT = 0.1     # pSD past the tie ring
+EMITTER_VIAS = 8      # Via1 under the kit cell's emitter pad
+BELT        = 1.2     # Metal2 across QY's emitter pads, 0.38 from the stubs above and below
+STRAP       = 2.9     # Metal2 between two columns, 0.3 from the stubs on either side
+BAR         = 3.0     # Metal2 above the array, joining the straps
 
 
 def counts(netlist):
@@ -235,7 +310,8 @@ def hbt_array(layout, netlist):
             cut(top, VIA1, x - STUB_X, y + COLLECTOR_Y)
             cut(top, VIA1, x + STUB_X, y + BASE_Y)
             channels[row + 1].setdefault(nets[group]["C"], []).append((x - STUB_X, y + COLLECTOR_Y))
-            channels[row + 1].setdefault(nets[group]["E"], []).append((x, y))
+            if group != "QY":
+                channels[row + 1].setdefault(nets[group]["E"], []).append((x, y))
             channels[row].setdefault(nets[group]["B"], []).append((x + STUB_X, y + BASE_Y))
 
     # Metal1 tracks, Metal2 stubs down or up to them
@@ -245,10 +321,12 @@ def hbt_array(layout, netlist):
     used = [net for net in PORTS if any(net in stubs for stubs in channels)]
     spines = {net: array.left - MARGIN - SPINE / 2 - index * 2 * SPINE for index, net in enumerate(used)}
     tracks = {net: [] for net in NETS}
+    track_y = {}
     for channel, stubs in enumerate(channels):
         for index, net in enumerate(net for net in NETS if net in stubs):
             y = (channel - 1) * PITCH_Y + CHANNEL + index * TRACK if channel else -CHANNEL - index * TRACK
             tracks[net].append(y)
+            track_y[channel, net] = y
             for x, start in stubs[net]:
                 wire(top, METAL2, x, start, x, y, HBT_WIRE)
                 cut(top, VIA1, x, y)
@@ -262,8 +340,25 @@ def hbt_array(layout, netlist):
             cut(top, VIA1, x, y)
         label(top, METAL2, net, x, sum(tracks[net]) / len(tracks[net]))
 
+    # QY's return, all on Metal2: a belt across its emitter pads, a strap up
+    # beside each QY column between the stubs, and a bar above the array
+    qy = [(column * PITCH_X, row * PITCH_Y)
+          for row, groups in enumerate(grid) for column, group in enumerate(groups) if group == "QY"]
+    if len({y for _, y in qy}) != 1:
+        raise SystemExit("hbt_array: QY must lie in one row for its return belt")
+    row_y = qy[0][1]
+    straps = sorted({round(x + side * PITCH_X / 2, 3) for x, _ in qy for side in (-1, 1)})
+    bar_y = array.top + MARGIN + BAR / 2
+    port = (sum(x for x, _ in qy) / len(qy), bar_y)
+    wire(top, METAL2, straps[0], row_y, straps[-1], row_y, BELT, 0)
+    for x in straps:
+        wire(top, METAL2, x, row_y, x, bar_y, STRAP, 0)
+    wire(top, METAL2, straps[0], bar_y, straps[-1], bar_y, BAR, STRAP / 2)
+    label(top, METAL2, "VSSQY", *port)
+
     # substrate ties, joined by the VSS tracks
     inner = array.enlarged(MARGIN, MARGIN)
+    inner.top = bar_y + BAR / 2 + MARGIN
     inner.left = min(spines.values(), default=array.left) - SPINE / 2 - MARGIN
     outline = tie_ring(top, inner, HBT_RING, HBT_IMPLANT)
     for y in tracks["VSS"]:
@@ -277,6 +372,34 @@ def hbt_array(layout, netlist):
     for groups in reversed(grid):
         print("    " + " ".join(f"{group:5}" for group in groups))
 
+    # return resistances, from each emitter pad to the port label
+    ohms = kit_ohms()
+    belt = Network(ohms)
+    belt.wire(METAL2, [(x, row_y) for x, _ in qy] + [(x, row_y) for x in straps], BELT)
+    for x in straps:
+        belt.wire(METAL2, [(x, row_y), (x, bar_y)], STRAP)
+    belt.wire(METAL2, [(x, bar_y) for x in straps] + [port], BAR)
+    returns = {"VSSQY": belt.effective([(METAL2, x, y) for x, y in qy], (METAL2, *port))}
+
+    emitters = [stub for stubs in channels for stub in stubs.get("VSSQ2", [])]
+    tree = Network(ohms)
+    for channel, stubs in enumerate(channels):
+        if "VSSQ2" in stubs:
+            y = track_y[channel, "VSSQ2"]
+            for x, start in stubs["VSSQ2"]:
+                tree.wire(METAL2, [(x, start), (x, y)], HBT_WIRE)
+                tree.vias(x, y)
+            tree.wire(METAL1, [(x, y) for x, _ in stubs["VSSQ2"]] + [(spines["VSSQ2"], y)], HBT_WIRE)
+            tree.vias(spines["VSSQ2"], y)
+    middle = (spines["VSSQ2"], sum(tracks["VSSQ2"]) / len(tracks["VSSQ2"]))
+    tree.wire(METAL2, [(spines["VSSQ2"], y) for y in tracks["VSSQ2"]] + [middle], SPINE)
+    returns["VSSQ2"] = tree.effective([(METAL2, x, y) for x, y in emitters], (METAL2, *middle))
+
+    print(f"    returns (Metal1 {ohms[METAL1]} and Metal2 {ohms[METAL2]} Ohm/sq, Via1 {ohms[VIA1]} Ohm)")
+    print(f"    VSSQY  {returns['VSSQY']:.3f} Ohm  {len(qy)} QY emitters, Metal2 belt, {len(straps)} straps and bar")
+    print(f"    VSSQ2  {returns['VSSQ2']:.3f} Ohm  {len(emitters)} BJT2 emitters, one Via1 each, Metal1 tracks")
+    print(f"    every npn13G2 cell adds {ohms[VIA1] / EMITTER_VIAS:.3f} Ohm of its own Via1 under the emitter pad")
+
 
 # -----------------------------------------------------------------------------
 # res_array
@@ -287,6 +410,7 @@ CLEARANCE   = 0.6     # pad or ring edge to the centre of the nearest track
 BAR_PITCH   = 1.0     # port bars outside the ring
 RES_RING    = 0.5     # tie ring width
 RES_IMPLANT = 0.03    # pSD past the tie ring
+LANES       = 4       # parallel tracks of each return, each with its own vias
 
 
 def res_array(layout, generator):
@@ -335,10 +459,12 @@ def res_array(layout, generator):
             middle = not middle
 
     # ports: bars outside the ring, VSS on the ring itself
-    ports = list(dict.fromkeys(node for _, start, end, _, _ in strings for node in (start, end)))
-    bars = {port: BAR_PITCH * k for k, port in enumerate(port for port in ports if port != "VSS")}
+    ends = {node for _, start, end, _, _ in strings for node in (start, end)}
+    if ends - set(module.PORTS) or "VSS" in ends:
+        raise SystemExit("res_array: every string ends on a port other than VSS")
+    bars = {port: BAR_PITCH * k for k, port in enumerate(port for port in module.PORTS if port != "VSS")}
+    returns = [port for port in bars if port.startswith("VSS")]
     ring_left = BAR_PITCH * len(bars)
-    bars["VSS"] = ring_left + RES_RING / 2
     first_x = ring_left + RES_RING + MARGIN - outline.left
 
     def stub_x(row, column):
@@ -349,13 +475,14 @@ def res_array(layout, generator):
     for node, ends in nets.items():
         for channel in sorted({end[0] for end in ends}):
             xs = [stub_x(row, column) for one, row, column, _ in ends if one == channel]
-            spans.append((bars[node] if node in bars else min(xs), max(xs), channel, node))
+            for lane in range(LANES if node in returns else 1):
+                spans.append((bars[node] if node in bars else min(xs), max(xs), channel, node, lane))
     tracks, reach = {}, [[], [], []]
-    for left, right, channel, node in sorted(spans):
+    for left, right, channel, node, _ in sorted(spans):
         free = [k for k, end in enumerate(reach[channel]) if end + RES_WIRE + TRACK / 2 < left]
         k = free[0] if free else len(reach[channel])
         reach[channel][k:k + 1] = [right]
-        tracks[channel, node] = k
+        tracks.setdefault((channel, node), []).append(k)
 
     # heights: ring, channel 0, row 0, channel 1, row 1, channel 2, ring
     def height(channel):
@@ -367,8 +494,8 @@ def res_array(layout, generator):
         bases.append(rows_y[-1] + pads[1].top)
     ring_top = bases[-1] + height(2) + RES_RING
 
-    def track_y(channel, node):
-        return bases[channel] + CLEARANCE + tracks[channel, node] * TRACK
+    def track_ys(channel, node):
+        return [bases[channel] + CLEARANCE + k * TRACK for k in tracks[channel, node]]
 
     # units and dummies, dummies also tied to the ring
     # Abutted units leave 40 nm slots in pSD and EXTBlock, so each row gets one piece of both.
@@ -388,30 +515,52 @@ def res_array(layout, generator):
             box(top, METAL1, ring_left + RES_RING / 2, y1, first_x + pad.right, y2)
             box(top, METAL1, first_x + (len(names) - 1) * pitch + pad.left, y1, ring_right - RES_RING / 2, y2)
 
-    # stubs on Metal1, tracks on Metal2
+    # stubs on Metal1 through every track of their net, tracks on Metal2
+    feet = {}
     for node, ends in nets.items():
         for channel, row, column, side in ends:
             pad = pads[1] if side == (row == 0) else pads[0]
-            x, y = stub_x(row, column), track_y(channel, node)
-            wire(top, METAL1, x, rows_y[row] + pad.center().y, x, y, RES_WIRE)
-            cut(top, VIA1, x, y)
+            x, ys = stub_x(row, column), track_ys(channel, node)
+            y_pad = rows_y[row] + pad.center().y
+            wire(top, METAL1, x, y_pad, x, max(ys, key=lambda y: abs(y - y_pad)), RES_WIRE)
+            for y in ys:
+                cut(top, VIA1, x, y)
+            feet[node] = (x, y_pad, ys)
         for channel in sorted({end[0] for end in ends}):
             xs = [stub_x(row, column) for one, row, column, _ in ends if one == channel]
-            y = track_y(channel, node)
-            wire(top, METAL2, bars[node] if node in bars else min(xs), y, max(xs), y, RES_WIRE)
-            if node in bars:
-                cut(top, VIA1, bars[node], y)
+            for y in track_ys(channel, node):
+                wire(top, METAL2, bars[node] if node in bars else min(xs), y, max(xs), y, RES_WIRE)
+                if node in bars:
+                    cut(top, VIA1, bars[node], y)
 
     # port bars and labels
     for port, x in bars.items():
-        ys = [track_y(channel, port) for channel in range(3) if (channel, port) in tracks]
-        if port != "VSS":
-            wire(top, METAL1, x, min(ys) - 0.5, x, max(ys) + 0.5, RES_WIRE)
+        ys = [y for channel in range(3) if (channel, port) in tracks for y in track_ys(channel, port)]
+        wire(top, METAL1, x, min(ys) - 0.5, x, max(ys) + 0.5, RES_WIRE)
         label(top, METAL1, port, x, ys[0])
+    label(top, METAL1, "VSS", ring_left + RES_RING / 2, ring_top / 2)
 
     size = top.dbbox()
     print(f"res_array: {sum(units.values())} units in {len(strings)} strings, {module.DUMMIES} dummies")
     print(f"    2 rows of {max(map(len, rows))}, {size.width():.2f} by {size.height():.2f} um")
+
+    # return resistances, from the foot's pad to the port label
+    ohms = kit_ohms()
+    print(f"    returns (Metal1 {ohms[METAL1]} and Metal2 {ohms[METAL2]} Ohm/sq, Via1 {ohms[VIA1]} Ohm)")
+    for port in returns:
+        if len(nets[port]) != 1:
+            raise SystemExit(f"res_array: {port} is not the foot of one string")
+        x, y_pad, ys = feet[port]
+        foot = Network(ohms)
+        foot.wire(METAL1, [(x, y_pad)] + [(x, y) for y in ys], RES_WIRE)
+        for y in ys:
+            foot.vias(x, y)
+            foot.wire(METAL2, [(x, y), (bars[port], y)], RES_WIRE)
+            foot.vias(bars[port], y)
+        foot.wire(METAL1, [(bars[port], y) for y in ys], RES_WIRE)
+        string = next(name for name, _, end, _, _ in strings if end == port)
+        print(f"    {port:6} {foot.effective([(METAL1, x, y_pad)], (METAL1, bars[port], ys[0])):.3f} Ohm  "
+              f"foot of {string}, {len(ys)} tracks of {abs(x - bars[port]):.1f} um")
 
 
 # -----------------------------------------------------------------------------

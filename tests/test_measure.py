@@ -701,9 +701,9 @@ def test_cli_usage_errors(tmp_path):
 # array benches
 # -----------------------------------------------------------------------------
 
-HBT_TEXT = """.subckt hbt_array E1 BZ EZ C2 B2 VSS
-XQY1 E1 E1 VSS VSS npn13G2 Nx=1
-XQY2 E1 E1 VSS VSS npn13G2 Nx=1
+HBT_TEXT = """.subckt hbt_array E1 BZ EZ C2 B2 VSSQY VSSQ2 VSS
+XQY1 E1 E1 VSSQY VSS npn13G2 Nx=1
+XQY2 E1 E1 VSSQY VSS npn13G2 Nx=1
 XQZ1 BZ BZ EZ VSS npn13G2 Nx=1
 XQZ2 BZ BZ EZ VSS npn13G2 Nx=1
 XQZ3 BZ BZ EZ VSS npn13G2 Nx=1

@@ -15,15 +15,15 @@ XSU   pg   enh  enb  vdd 0                     startup
 XPTAT e1m  bzm  pg   pg  enh enb vdd 0         ptat_core
 VIY   e1m  e1   0
 VIZ   bzm  bz   0
-XHBT  e1   bz   ez   0   0   0                 hbt_array
-XRP   ez   0    0    0   0   0   0             res_array
+XHBT  e1   bz   ez   0   0   0   0   0         hbt_array
+XRP   ez   0    0    0   0   0   0   0   0   0 res_array
 
 * scaling network on the real VBE1, BJT2 replaced by a source
 * VBE2 follows a straight line through its tt values, close enough for the
 * operating points of amp_sum and gm_ref.
 BB2   b2   0    v = {0.5545 - 2.06e-3*(temper - 27)}
 XSUM  e1   x    vbg  pg  enh enb vdd 0         amp_sum
-XRES  0    b2   x    vbg vref rt  0            res_array
+XRES  0    b2   x    vbg vref rt  0   0   0   0 res_array
 XGM   vref rtm  gate gate c2 pg enh enb vdd 0  gm_ref
 VIT   rtm  rt   0
 EC2   c2   0    b2   0   1
