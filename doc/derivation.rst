@@ -278,3 +278,85 @@ other areas for the same seeds, the 40 samples of attempt 1 give a mean of 14.2,
 bench, `signoff sim --samples 40`, tt). The drift_mismatch row (every sample at most
 50 ppm/C) is therefore not met and stays a stretch row, and the sigma misses the aim of
 8 ppm/C. Both figures are listed as unmet in signoff/pending.
+
+10 Ground returns
+=================
+
+Every ground return that carries signal current leaves its array on a port of its own, and the
+top level joins these ports to VSS at one star point. The tie rings, the dummies and the
+substrate and bulk terminals stay on VSS. A drop in a return adds to VREF with the weight
+listed below, so only QY's emitters, with the largest current and weight, need a strap of
+real width.
+
+=======  ============================  ==========  ===========
+Port     Return of                     Current     Weight
+=======  ============================  ==========  ===========
+VSSQY    QY's emitters, hbt_array      42 uA       1.24
+VSSQ2    BJT2's emitters, hbt_array    0.15 uA     -0.6
+VSSPT    RPTAT's foot, res_array       1.75 uA     -0.24
+VSSR2    R2's foot, res_array          2.0 uA      1
+VSSR5    R5's foot, res_array          1.46 uA     below 0.05
+=======  ============================  ==========  ===========
+
+The weight of QY's return includes the response of the PTAT loop. R5's foot moves only IT,
+and so VBE2 by VT times the relative change of IT.
+
+10.1 Drawn return resistance
+----------------------------
+
+QY's three emitter pads are joined on Metal2 by a 1.2 um belt, which meets a 2.9 um strap on
+each side of every QY column. The straps run up between the stubs of the other cells to a
+3 um bar above the array, which carries the VSSQY label, so the return holds no via. BJT2's
+emitters keep one Via1 each and the Metal1 tracks of the other nets. Each foot of res_array
+runs on four parallel Metal2 tracks, each with its own Via1 at the foot and at the port bar.
+
+layout/draw_core.py prints the resistance of each return from the drawn geometry. Wires are
+counted in squares from point to point along their centre lines, with the typical sheet
+resistances of the kit's Magic extraction rules (Metal1 0.110 Ohm, Metal2 0.088 Ohm) and
+9 Ohm for each Via1. Where several devices share a return, the figure is the mean voltage of
+the devices when they draw equal shares of the current, divided by that current. The eight
+Via1 under the emitter pad of the kit's npn13G2 cell (1.1 Ohm) belong to the device and are
+not counted.
+
+The top level holds each return as a resistor from its port to VSS, the drawn figure plus an
+estimated wire to the star point, as listed below. The resistors are held at their 27 C
+value. Metal changes by well under a factor of two over the temperature range, which the run
+at ten times these values covers.
+
+=======  ==========  ===========================================  ==========
+Port     Drawn       Estimated top-level wire                     In series
+=======  ==========  ===========================================  ==========
+VSSQY    0.269 Ohm   0.31 Ohm (35 um of 10 um Metal2)             0.58 Ohm
+VSSQ2    8.48 Ohm    2.64 Ohm (60 um of 2 um Metal2)              11.1 Ohm
+VSSPT    9.21 Ohm    2.64 Ohm (60 um of 2 um Metal2)              11.9 Ohm
+VSSR2    6.63 Ohm    1.06 Ohm (60 um of 5 um Metal2)              7.7 Ohm
+VSSR5    5.76 Ohm    2.64 Ohm (60 um of 2 um Metal2)              8.4 Ohm
+=======  ==========  ===========================================  ==========
+
+QY's return then drops 24 uV at 42 uA, and the weighted drops add up to about 40 uV.
+
+10.2 Effect on VREF
+-------------------
+
+The drift bench was run with every return on VSS, as before the returns had ports of their
+own, with the resistors above in series, and with ten times them on a copy of the top level
+(`signoff sim signoff/amber_ref.toml drift --corner tt --samples 0`, and the same with
+`--corner hbt_bcs_res_wcs`, outside CI). hbt_array is extracted from its layout, which gives its
+wiring no resistance, and every other block is on its schematic, so the returns enter only
+through the estimated resistors. The drift figures are at 3.3 V and VREF is the end of the
+27 C wake.
+
+=====================================  ===============  ===============  ===============
+Quantity                               Returns on VSS   Estimated R      Ten times
+=====================================  ===============  ===============  ===============
+Drift at tt (ppm/C)                    4.686            4.528            3.132
+VREF at 27 C, tt (mV)                  400.257          400.290          400.586
+Drift at hbt_bcs_res_wcs (ppm/C)       31.985           31.807           30.213
+VREF at 27 C, hbt_bcs_res_wcs (mV)     396.786          396.816          397.084
+=====================================  ===============  ===============  ===============
+
+The estimated returns raise VREF by 33 uV at tt and turn its least-squares slope from
+-1.70 to -1.63 uV/K. Both slopes are negative, so the drift falls by 0.16 ppm/C. Ten times the
+resistance moves VREF by 329 uV and the slope by 0.77 uV/K, ten times as much, and at the
+crossing the three runs differ in the same way. The drift row is judged at 3.6 V, where the
+crossing gives 31.989 ppm/C with the estimated returns against 32.167 ppm/C without them.

@@ -2,8 +2,8 @@
 # draw_core.py    drawn npn13G2 and rppd arrays, into build/gds
 # -----------------------------------------------------------------------------
 """Draw build/gds/hbt_array.gds from the kit's npn13G2 cell and build/gds/res_array.gds from its
-rppd PCell, with the counts of cells/hbt_array.sp and cells/gen_res_array.py. Run from the
-repository root with the KLayout Python module."""
+rppd PCell, with the counts of cells/hbt_array.sp and cells/gen_res_array.py, and print the
+resistance of every ground return. Run from the repository root with the KLayout Python module."""
 
 import argparse
 import importlib.util
@@ -154,9 +154,9 @@ class Network:
             squares = math.hypot(x2 - x1, y2 - y1) / width
             self.edges.append(((layer, x1, y1), (layer, x2, y2), squares * self.ohms[layer]))
 
-    def vias(self, x, y, count=1):
+    def via(self, x, y):
         x, y = round(x, 3), round(y, 3)
-        self.edges.append(((METAL1, x, y), (METAL2, x, y), self.ohms[VIA1] / count))
+        self.edges.append(((METAL1, x, y), (METAL2, x, y), self.ohms[VIA1]))
 
     def effective(self, devices, port):
         """Effective resistance from the port to the devices."""
@@ -173,8 +173,8 @@ class Network:
             conductance[j, j] += 1 / ohms
             conductance[i, j] -= 1 / ohms
             conductance[j, i] -= 1 / ohms
-        # One ampere shared equally by the devices, the port held at zero: the mean
-        # voltage of the devices is then the resistance in series with them.
+        # Each device draws an equal share of one ampere with the port held at zero,
+        # so the mean voltage of the devices is the resistance in series with them.
         current = numpy.zeros(len(nodes))
         for device in devices:
             current[index[device]] += 1 / len(devices)
@@ -388,9 +388,9 @@ def hbt_array(layout, netlist):
             y = track_y[channel, "VSSQ2"]
             for x, start in stubs["VSSQ2"]:
                 tree.wire(METAL2, [(x, start), (x, y)], HBT_WIRE)
-                tree.vias(x, y)
+                tree.via(x, y)
             tree.wire(METAL1, [(x, y) for x, _ in stubs["VSSQ2"]] + [(spines["VSSQ2"], y)], HBT_WIRE)
-            tree.vias(spines["VSSQ2"], y)
+            tree.via(spines["VSSQ2"], y)
     middle = (spines["VSSQ2"], sum(tracks["VSSQ2"]) / len(tracks["VSSQ2"]))
     tree.wire(METAL2, [(spines["VSSQ2"], y) for y in tracks["VSSQ2"]] + [middle], SPINE)
     returns["VSSQ2"] = tree.effective([(METAL2, x, y) for x, y in emitters], (METAL2, *middle))
@@ -459,8 +459,8 @@ def res_array(layout, generator):
             middle = not middle
 
     # ports: bars outside the ring, VSS on the ring itself
-    ends = {node for _, start, end, _, _ in strings for node in (start, end)}
-    if ends - set(module.PORTS) or "VSS" in ends:
+    terminals = {node for _, start, end, _, _ in strings for node in (start, end)}
+    if terminals - set(module.PORTS) or "VSS" in terminals:
         raise SystemExit("res_array: every string ends on a port other than VSS")
     bars = {port: BAR_PITCH * k for k, port in enumerate(port for port in module.PORTS if port != "VSS")}
     returns = [port for port in bars if port.startswith("VSS")]
@@ -554,9 +554,9 @@ def res_array(layout, generator):
         foot = Network(ohms)
         foot.wire(METAL1, [(x, y_pad)] + [(x, y) for y in ys], RES_WIRE)
         for y in ys:
-            foot.vias(x, y)
+            foot.via(x, y)
             foot.wire(METAL2, [(x, y), (bars[port], y)], RES_WIRE)
-            foot.vias(bars[port], y)
+            foot.via(bars[port], y)
         foot.wire(METAL1, [(bars[port], y) for y in ys], RES_WIRE)
         string = next(name for name, _, end, _, _ in strings if end == port)
         print(f"    {port:6} {foot.effective([(METAL1, x, y_pad)], (METAL1, bars[port], ys[0])):.3f} Ohm  "
