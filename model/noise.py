@@ -30,7 +30,7 @@ BLOCK_GROUPS = {
 }
 RESISTOR_GROUPS = (("xrptat", "rptat"), ("xrd", "dummies"), ("xr1", "r1"), ("xr2", "r2"),
                    ("xr3", "r3"), ("xr4", "r4"), ("xr5", "r5"))
-HBT_ROLES = {("e1", "e1", "vss"): "qy", ("bz", "bz", "ez"): "qz", ("c2", "b2", "vss"): "bjt2"}
+HBT_ROLES = {("e1", "e1", "vssqy"): "qy", ("bz", "bz", "ez"): "qz", ("c2", "b2", "vssq2"): "bjt2"}
 
 
 # -----------------------------------------------------------------------------
