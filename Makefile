@@ -8,7 +8,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/amber_ref.toml
 SIM     := build/sim
 
-.PHONY: sim wake drift model test signoff crossings cells layout plots clean
+.PHONY: sim wake drift model test signoff crossings cells gds layout plots clean
 
 # whole circuit at tt: wake with its EN-low pulses, then the drift sweep
 sim: wake drift
@@ -40,8 +40,13 @@ cells/res_array.sp: cells/gen_res_array.py
 	$(PYTHON) cells/gen_res_array.py
 
 # drawn arrays, into build/gds
-layout:
+gds:
 	$(KLAYOUT_PYTHON) layout/draw_core.py
+
+# drawn arrays, and res_array extracted with its film capacitance moved, into build/netlists
+layout: gds
+	$(SIGNOFF) extract signoff/res_array.toml res_array
+	$(PYTHON) layout/film_caps.py
 
 # datasheet curves from the last sign-off run (needs doc/requirements.txt)
 plots:
