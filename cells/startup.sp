@@ -23,13 +23,17 @@ XMW6  W5 VDD W6  VSS sg13_hv_nmos w=0.3u l=50u
 XMWS  W6 ENH VSS VSS sg13_hv_nmos w=0.5u l=0.5u   ; enable
 
 * inverter and kick
-* The kick returns its current into E1, not VSS. Turning on, the 24 mirror
-* devices draw their channel charge out of E1 faster than their drain current
-* can refill it, which dragged E1 to -0.58 V and forward-biased QY's collector
-* junction. The kick current now makes up that charge.
 XMIP  KB SN  VDD VDD sg13_hv_pmos w=1u   l=0.5u
 XMIN  KB SN  VSS VSS sg13_hv_nmos w=0.5u l=0.5u
-XMK   PG KB  E1  VSS sg13_hv_nmos w=2u   l=2u   ; 2u, or NB lags and the wake slows
+XMK   PG KB  VSS VSS sg13_hv_nmos w=0.5u l=2u
+
+* E1 lift as the kick starts
+* As the kick turns the 24 mirror devices on, their channels draw charge out of
+* E1 faster than their drain current refills it, which pulled E1 to -0.58 V and
+* forward-biased QY's collector junction. KB rising puts about 0.3 pC into E1
+* first. A capacitor leaves the operating point alone, where a DC lift from VDD
+* stalled QY's operating point at 125 C.
+XCK   E1 KB  cap_cmim w=8u l=8u   ; 0.1 pF, top plate on E1
 
 * power-down
 XSSN  SN ENH VDD VDD sg13_hv_pmos w=0.5u l=0.5u

@@ -188,7 +188,7 @@ def main():
             seed_header = f"mismatch_header_{seed}.spice"
             write(folder, seed_header, mismatch.mismatch_header(corner_header, seed))
             name = f"model_mismatch_amplifiers_{seed}"
-            text = with_header(mismatch.amplifier_deck(), [seed_header, netlist])
+            text = with_header(mismatch.amplifier_deck(temp_c), [seed_header, netlist])
             run(folder, name, text.replace(mismatch.AMPLIFIER_TABLE, f"{name}.txt"))
             tables.append(os.path.join(folder, f"{name}.txt"))
         spreads = mismatch.spreads(os.path.join(folder, mismatch.DEVICE_TABLE), tables)

@@ -21,6 +21,8 @@ E1_V          = 0.74
 B2_V          = 0.555
 VREF_V        = 0.40
 UNIT_LENGTH_M = 48.4e-6
+WALK_START_C  = 25.0
+WALK_STEP_C   = 5.0
 
 SEED             = re.compile(r"\bseed=\d+", re.IGNORECASE)
 MISMATCH_SECTION = re.compile(r"^(\.lib\s+\S+\s+)(mos_\w\w|res_\w+|hbt_\w+)\s*$", re.IGNORECASE)
@@ -72,8 +74,8 @@ def device_deck():
     return finish(lines, vectors, DEVICE_TABLE)
 
 
-def amplifier_deck():
-    """One PTAT loop biasing one amp_sum and one gm_ref, for one seed.
+def amplifier_deck(temp_c):
+    """One PTAT loop biasing one amp_sum and one gm_ref, for one seed, at temp_c.
 
     Copies in one deck slow the operating point down far more than
     separate runs do, so each seed is a run of its own.
@@ -103,12 +105,21 @@ def amplifier_deck():
               rppd("xr5", "rt", "0", eq.R5_UNITS),
               "vc   c2m b2ref 0"]
     vectors = ["v(e1)", "v(bz)", "i(viy)", "i(viz)", "v(x)", "v(rt)", "i(vit)", "i(vc)"]
-    return finish(lines, vectors, AMPLIFIER_TABLE)
+    return finish(lines, vectors, AMPLIFIER_TABLE, temperature_walk(temp_c))
 
 
-def finish(lines, vectors, table):
+def temperature_walk(temp_c):
+    """A temperature sweep from 25 C that ends at temp_c.
+    Some draws find no operating point straight at 125 C, where QY's self-heating stalls
+    gmin stepping, so the sweep carries the solution there from 25 C in steps of 5 C at most."""
+    steps = max(1, int(np.ceil(abs(temp_c - WALK_START_C) / WALK_STEP_C)))
+    step = (temp_c - WALK_START_C) / steps or 1.0
+    return f"dc temp {WALK_START_C:g} {temp_c:g} {step:g}"
+
+
+def finish(lines, vectors, table, analysis="dc vstep 0 0 1"):
     lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              "dc vstep 0 0 1"]
+              analysis]
     for start in range(0, len(vectors), 8):
         head = f"wrdata {table}" if start == 0 else "+"
         lines.append(f"{head} {' '.join(vectors[start:start + 8])}")
@@ -129,8 +140,8 @@ def spreads(device_path, amplifier_paths):
     names = ("v(e1)", "v(bz)", "i(viy)", "i(viz)", "v(x)", "v(rt)", "i(vit)", "i(vc)")
     rows = []
     for path in amplifier_paths:
-        table = read_table(path, ("v-sweep",), minimum_rows=1, columns=names)
-        rows.append([table.real(name)[0] for name in names])
+        table = read_table(path, ("temp-sweep",), minimum_rows=1, columns=names)
+        rows.append([table.real(name)[-1] for name in names])
     e1, bz, iy, iz, x, rt, it, i2 = np.array(rows).T
     if np.any(np.abs(iz) < 1e-7) or np.any(np.abs(it) < 1e-7):
         raise TableError("a PTAT loop or gm_ref of the mismatch runs did not start")

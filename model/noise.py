@@ -28,8 +28,11 @@ BLOCK_GROUPS = {
     "xvbe2": "amp_vbe2",
     "xgm":   "gm_ref",
 }
-RESISTOR_GROUPS = (("xrptat", "rptat"), ("xrd", "dummies"), ("xr1", "r1"), ("xr2", "r2"),
-                   ("xr3", "r3"), ("xr4", "r4"), ("xr5", "r5"))
+# res_array's strings by the ports at their two ends
+STRING_PORTS = {frozenset(("ez", "vsspt")): "rptat", frozenset(("b2", "x")): "r3",
+                frozenset(("x", "vbg")): "r4", frozenset(("vbg", "vref")): "r1",
+                frozenset(("vref", "vssr2")): "r2", frozenset(("rt", "vssr5")): "r5",
+                frozenset(("vss",)): "dummies"}
 HBT_ROLES = {("e1", "e1", "vssqy"): "qy", ("bz", "bz", "ez"): "qz", ("c2", "b2", "vssq2"): "bjt2"}
 
 
@@ -37,8 +40,10 @@ HBT_ROLES = {("e1", "e1", "vssqy"): "qy", ("bz", "bz", "ez"): "qz", ("c2", "b2",
 # netlists
 # -----------------------------------------------------------------------------
 
-def subcircuits(text):
-    """Instance lines of every subcircuit, joined across continuations."""
+def subcircuits(text, ports=None):
+    """Instance lines of every subcircuit, joined across continuations.
+    Each instance's nodes are nets, an extracted piece (NET__piece) counted as its net.
+    Fills ports, where given, with each subcircuit's port list."""
     joined = re.sub(r"\n\+", " ", text)
     cells, current = {}, None
     for line in joined.splitlines():
@@ -49,25 +54,60 @@ def subcircuits(text):
         if keyword == ".subckt":
             current = fields[1].lower()
             cells[current] = []
+            if ports is not None:
+                ports[current] = [field.lower() for field in fields[2:] if "=" not in field]
         elif keyword == ".ends":
             current = None
         elif current and keyword.startswith("x"):
-            nodes = [field.lower() for field in fields[1:] if "=" not in field]
+            nodes = [field.lower().split("__")[0] for field in fields[1:] if "=" not in field]
             cells[current].append((keyword, nodes[:-1], nodes[-1]))
     return cells
 
 
+def resistor_strings(instances, ports):
+    """Instance -> string of res_array, found by following each chain of units from port to port,
+    so that extracted units, whatever their names, fall in the same groups as the schematic's."""
+    parent = {}
+
+    def root(node):
+        parent.setdefault(node, node)
+        while parent[node] != node:
+            parent[node] = parent[parent[node]]
+            node = parent[node]
+        return node
+
+    # units that share an inner node belong to one string
+    for instance, nodes, _ in instances:
+        root(instance)
+        for node in nodes[:2]:
+            if node not in ports:
+                parent[root(instance)] = root(("node", node))
+    ends = {}
+    for instance, nodes, _ in instances:
+        ends.setdefault(root(instance), set()).update(node for node in nodes[:2] if node in ports)
+    strings = {}
+    for instance, _, _ in instances:
+        name = STRING_PORTS.get(frozenset(ends[root(instance)]))
+        if name is None:
+            raise TableError(f"res_array.{instance}: its string runs between "
+                             f"{', '.join(sorted(ends[root(instance)])) or 'no ports'}")
+        strings[instance] = name
+    return strings
+
+
 def device_vectors(netlist, top):
     """Group name -> onoise vectors of the devices in that group."""
-    cells = subcircuits(netlist + "\n" + top)
+    ports = {}
+    cells = subcircuits(netlist + "\n" + top, ports)
     if "amber_ref" not in cells:
         raise TableError("no amber_ref subcircuit to group noise by")
     groups = {}
     for block, _, cell in cells["amber_ref"]:
         if cell not in cells:
             raise TableError(f"no subcircuit {cell} for noise grouping")
+        strings = resistor_strings(cells[cell], ports[cell]) if block == "xres" else {}
         for instance, nodes, model in cells[cell]:
-            group = group_of(block, instance, nodes)
+            group = strings.get(instance) or group_of(block, instance, nodes)
             if model not in INNER:
                 raise TableError(f"{cell}.{instance}: no noise names for model {model}")
             for prefix, inner in INNER[model]:
@@ -81,10 +121,6 @@ def group_of(block, instance, nodes):
         return BLOCK_GROUPS[block]
     if block == "xhbt":
         return HBT_ROLES.get(tuple(nodes[:3]), "hbt_dummies")
-    if block == "xres":
-        for prefix, group in RESISTOR_GROUPS:
-            if instance.startswith(prefix):
-                return group
     raise TableError(f"{block}.{instance}: no noise group")
 
 

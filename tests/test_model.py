@@ -280,3 +280,38 @@ def test_failed_simulation_fails_the_bench(tmp_path):
             ".control\nop\nwrdata broken.txt v(nonexistent)\n.endc\n.end\n")
     with pytest.raises(bench.BenchError):
         bench.run(str(tmp_path), "broken", deck)
+
+
+EXTRACTED_RES = """.subckt res_array EZ B2 X VBG VREF RT VSSPT VSSR2 VSSR5 VSS
+X0 EZ__label0xt0 net_3_1_4_7__a_620_940t0 VSS__label6xt1 rppd l=48.4u w=1u b=0 postsim=1
+X1 net_3_1_4_7 VSSPT VSS__label6xt2 rppd l=48.4u w=1u b=0 postsim=1
+X2 B2 net_9_1_4_7 VSS rppd l=48.4u w=1u b=0 postsim=1
+X3 net_9_1_4_7__a_1820_940t0 X__label2xn0 VSS rppd l=48.4u w=1u b=0 postsim=1
+X4 VSS__label6xt3 VSS__label6xt4 VSS rppd l=48.4u w=1u b=0 postsim=1
+Rw0 net_3_1_4_7 net_3_1_4_7__a_620_940t0 12.5
+.ends res_array
+"""
+
+
+def test_resistor_strings_follow_connectivity_not_names():
+    ports = {}
+    cells = noise.subcircuits(EXTRACTED_RES, ports)
+    strings = noise.resistor_strings(cells["res_array"], ports["res_array"])
+    assert strings == {"x0": "rptat", "x1": "rptat", "x2": "r3", "x3": "r3", "x4": "dummies"}
+
+
+def test_resistor_string_between_unknown_ports_fails():
+    text = EXTRACTED_RES.replace("X3 net_9_1_4_7__a_1820_940t0 X__label2xn0",
+                                 "X3 net_9_1_4_7__a_1820_940t0 VREF__label4xn0")
+    ports = {}
+    cells = noise.subcircuits(text, ports)
+    with pytest.raises(TableError):
+        noise.resistor_strings(cells["res_array"], ports["res_array"])
+
+
+@pytest.mark.parametrize("temp_c", [27.0, 125.0, -40.0, 25.0, 90.5])
+def test_temperature_walk_ends_at_the_corner(temp_c):
+    start, stop, step = mismatch.temperature_walk(temp_c).split()[2:]
+    points = np.arange(float(start), float(stop) + float(step) / 2, float(step))
+    assert float(start) == 25.0 and points[-1] == pytest.approx(temp_c)
+    assert abs(float(step)) <= mismatch.WALK_STEP_C
