@@ -14,14 +14,15 @@ XHBT  E1 BZ EZ C2 B2 VSSQY VSSQ2 VSS              hbt_array
 XRES  EZ B2 X VBG VREF RT VSSPT VSSR2 VSSR5 VSS   res_array
 
 * return resistances to the star point on VSS
-* Each is the array's drawn return as layout/draw_core.py prints it, plus an
-* estimated top-level wire from the array's port to the star point. Metal is
-* held at its 27 C value.
+* An estimated top-level wire from each array port to the star point, plus, for
+* hbt_array, the drawn return that layout/draw_core.py prints, because its
+* extraction gives the npn13G2 wiring no resistance. res_array's extraction
+* carries its own drawn feet (9.21, 6.63 and 5.76 Ohm). Metal is held at 27 C.
 RWQY  VSSQY VSS 0.58   ; drawn 0.269, wire 0.31 (35 um of 10 um Metal2)
 RWQ2  VSSQ2 VSS 11.1   ; drawn 8.48, wire 2.64 (60 um of 2 um Metal2)
-RWPT  VSSPT VSS 11.9   ; drawn 9.21, wire 2.64 (60 um of 2 um Metal2)
-RWR2  VSSR2 VSS 7.7    ; drawn 6.63, wire 1.06 (60 um of 5 um Metal2)
-RWR5  VSSR5 VSS 8.4    ; drawn 5.76, wire 2.64 (60 um of 2 um Metal2)
+RWPT  VSSPT VSS 2.64   ; wire, 60 um of 2 um Metal2
+RWR2  VSSR2 VSS 1.06   ; wire, 60 um of 5 um Metal2
+RWR5  VSSR5 VSS 2.64   ; wire, 60 um of 2 um Metal2
 
 * estimated wire loads
 * These stand for the wires between blocks, which the top level does not draw.

@@ -335,6 +335,12 @@ VSSR5    5.76 Ohm    2.64 Ohm (60 um of 2 um Metal2)              8.4 Ohm
 
 QY's return then drops 24 uV at 42 uA, and the weighted drops add up to about 40 uV.
 
+These sums held for the runs of section 10.2, in which res_array was simulated on its
+schematic. The sign-off now simulates res_array extracted with parasitics "rc", whose netlist
+carries the drawn resistance of its own feet, so cells/amber_ref.sp keeps only the estimated
+wire for VSSPT, VSSR2 and VSSR5 (2.64, 1.06 and 2.64 Ohm). hbt_array's extraction gives the
+npn13G2 wiring no resistance, so its two returns keep the drawn figure as well.
+
 10.2 Effect on VREF
 -------------------
 

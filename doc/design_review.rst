@@ -151,11 +151,77 @@ The findings are listed in the following table.
        tests/test_measure.py holds a synthetic alternating sweep, not a recorded one.
    * - RV-8
      - minor
-     - About 0.6 us after EN rises, the start-up's kick pulls PG down, and the gate-drain
-       capacitance of the 24 mirror units drags E1 to -0.58 V for about 20 ns at slow, so
-       QY's collector-substrate junction conducts briefly.
-     - None yet. No row is affected, and the wake stays within its limit.
-     - wake bench at slow, E1 in the datasheet's wake curve (doc/img/wake.png).
+     - About 0.6 us after EN rises, the start-up's kick pulled E1 to -0.58 V for about 20 ns
+       at slow, so QY's collector-substrate junction conducted briefly.
+     - Mended under RV-13.
+     - wake bench at every corner, row e1_low (RV-13).
+   * - RV-9
+     - serious
+     - QY's emitters returned 14 uA each through one Via1 and a shared 0.3 um Metal1 track to
+       the tie ring, 0.2 to 0.4 mV in series with VBE1, and BJT2's emitters and RPTAT's foot
+       shared the same ground. signoff's extraction gives an npn13G2's wiring no resistance,
+       so no run saw the drops.
+     - Every signal return on a port of its own (VSSQY, VSSQ2, VSSPT, VSSR2, VSSR5), QY's on a
+       Metal2 belt and straps with no via, all joined at one star point on VSS in the top
+       level through their drawn and estimated resistances. VSSQY is 0.27 Ohm drawn and
+       0.58 Ohm to the star point.
+     - layout/draw_core.py prints each return's resistance. Drift runs at tt and at
+       hbt_bcs_res_wcs with those resistances and with ten times them (*Derivation of a2,
+       the density ratio and VREF*, section 10): the estimated returns move VREF by 0.03 mV
+       and the drift by less than 0.2 ppm/C. The missing wire resistance of the npn13G2
+       stays in signoff/pending as a tool row.
+   * - RV-10
+     - serious
+     - Drift over mismatch was run at tt only, while the crossing of bcs HBTs with wcs rppd
+       tilts the nominal part by 32 ppm/C, so about one part in six of the crossing exceeds
+       50 ppm/C.
+     - None in the circuit: QY's area draw sets the slope, and the trim of a2 is what brings
+       it in. The rows now run at both corners, and the model draws 2000 parts at every
+       corner.
+     - drift_mismatch and drift_mismatch_sigma with 40 samples at tt and at hbt_bcs_res_wcs,
+       every sample giving a figure (*Drift operating point under mismatch* in doc/failures),
+       and the model bench's yield at every corner (datasheet, section 7). Both rows stay
+       unmet stretch rows, listed in signoff/pending with their figures.
+   * - RV-11
+     - serious
+     - The noise and PSRR benches read only AC vectors, so a core that never started would
+       pass both rows, and the supply-current measure passed a reversed source.
+     - noise, psrr and stability run an operating point first and print VREF and the supply
+       current beside their figures. Their measures fail when VREF lies outside 0.25 to
+       0.60 V or the current has the wrong sign, and the iq measure fails a reversed source.
+     - tests/test_measure.py: dead operating points at several VREF values, wrong-sign and
+       zero currents, garbled operating-point tables, and the real noise and psrr decks run
+       on a divider in place of the core, started and dead.
+   * - RV-12
+     - serious
+     - The longest wake was not at a sign-off corner: slow_hot (ss, wcs, 3.0 V, 125 C) woke
+       in 13.8 us against 11.7 us at slow, while the datasheet promised 12 us.
+     - slow_hot is a corner of the main configuration. DR-4's premise that slow and cold
+       gives the longest wake no longer holds, and the datasheet and README give the wake at
+       every corner.
+     - every row at slow_hot in the sign-off. The wake there is 13.1 us, the longest of the
+       five corners.
+   * - RV-13
+     - minor
+     - The kick's turn-on of the 24 mirror devices drew their channel charge out of E1 and
+       pulled it to -0.58 V, forward-biasing QY's collector-substrate junction.
+     - A 0.1 pF cap_cmim from the kick line KB puts the charge into E1 as the kick starts,
+       and the power-down switches of the ptat_core and amp_sum tails are longer, so no EN
+       edge drags E1 down. Two DC lifts into E1 were tried first and broke operating points
+       (*Start-up kick below ground* in doc/failures).
+     - wake bench at every corner prints the lowest E1 after each EN edge, and the row
+       e1_low holds it at -100 mV or above. The lowest is -22 mV, at fast.
+   * - RV-14
+     - minor
+     - res_array ran on its schematic in the main sign-off. Its extraction leaves the 111
+       rppd films as floating nodes held by 1e15 Ohm, which slowed a drift run from 66 s to
+       9 min 20 s.
+     - layout/film_caps.py, run by make layout, moves each film's capacitance onto its unit's
+       terminals and drops the holds, and the main configuration simulates that netlist
+       through the extracted key. The body capacitance is counted twice, which costs the
+       amp_sum loop about 6 deg (*Floating rppd films in the extracted res_array*).
+     - every row of the main configuration on both arrays extracted, and
+       tests/test_film_caps.py on a small hand-written extraction.
    * - MD-1
      - serious
      - The model must meet the transistors within 0.5 mV from -40 to 125 C at every corner,
