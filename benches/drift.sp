@@ -18,8 +18,7 @@ CL    vref 0    2p
 * working point, the start of the 25 C operating point
 * From the zero state, gmin and source stepping failed in some mismatch samples
 * and the transient fallback stalled in QY's thermal node. The check wakes
-* below catch a sweep that lands anywhere else. This deck keeps Sparse, because
-* with KLU the operating point still failed in 2 of 80 samples.
+* below catch a sweep that lands anywhere else.
 .nodeset v(xdut.e1)=0.74 v(xdut.bz)=0.74 v(xdut.xptat.nb)=0.8 v(xdut.pg)={vdd-1.3}
 + v(xdut.xsu.sn)={vdd} v(xdut.b2)=0.56 v(xdut.c2)=0.56 v(xdut.x)=0.74 v(xdut.vbg)=1.0
 + v(vref)=0.4 v(xdut.rt)=0.4 v(xdut.gate)=1.1

@@ -69,8 +69,6 @@ REN   ens  en   1k
 XDUT  vdd 0 en vref amber_ref_stb
 CL    vref 0    2p
 
-* KLU solves the extracted arrays about three times as fast as Sparse.
-.option klu
 .control
 set num_threads=1
 set wr_singlescale

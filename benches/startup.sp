@@ -18,7 +18,6 @@ CL    vref 0    2p
 * headroom. Gear with a 50 ns step limit runs through, where 0.1 us stalled
 * in a QZ thermal node at tt MOS with bcs HBTs and wcs resistors.
 .option method=gear
-.option klu
 .control
 set num_threads=1
 save v(vref)

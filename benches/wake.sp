@@ -21,7 +21,6 @@ CL    vref 0    2p
 * with bcs HBTs and wcs resistors. Gear runs through with its step held to
 * 20 ns, without which it stalls in the start-up's sense node at fast.
 .option method=gear
-.option klu
 .control
 set num_threads=1
 set wr_singlescale

@@ -118,8 +118,8 @@ def temperature_walk(temp_c):
 
 
 def finish(lines, vectors, table, analysis="dc vstep 0 0 1"):
-    lines += ["", ".option klu", ".control", "set num_threads=1", "set wr_singlescale",
-              "set wr_vecnames", analysis]
+    lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              analysis]
     for start in range(0, len(vectors), 8):
         head = f"wrdata {table}" if start == 0 else "+"
         lines.append(f"{head} {' '.join(vectors[start:start + 8])}")

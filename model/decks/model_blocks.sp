@@ -28,8 +28,6 @@ XGM   vref rtm  gate gate c2 pg enh enb vdd 0  gm_ref
 VIT   rtm  rt   0
 EC2   c2   0    b2   0   1
 
-* KLU solves the extracted arrays about three times as fast as Sparse.
-.option klu
 .control
 set num_threads=1
 set wr_singlescale

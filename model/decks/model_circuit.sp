@@ -14,7 +14,6 @@ REN   ens  en   1k
 XDUT  vdd 0 en vref amber_ref
 CL    vref 0    2p
 
-* Sparse, not KLU, which breaks .noise.
 .control
 set num_threads=1
 set wr_singlescale

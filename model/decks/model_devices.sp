@@ -89,8 +89,6 @@ vra  ra  0  0.70
 vrb  rb  0  0.60
 xr   ra  rb  0  rppd w=1u l=48.4u b=0
 
-* KLU solves the extracted arrays about three times as fast as Sparse.
-.option klu
 .control
 set num_threads=1
 set wr_singlescale
