@@ -279,6 +279,16 @@ bench, `signoff sim --samples 40`, tt). The drift_mismatch row (every sample at 
 50 ppm/C) is therefore not met and stays a stretch row, and the sigma misses the aim of
 8 ppm/C. Both figures are listed as unmet in signoff/pending.
 
+With both arrays extracted, the returns on ports of their own and the start-up's charge into
+E1 (second sign-off run in CI's clean clone of 2026-12-25), the netlist draws other areas for
+the same seeds again. At tt the 40 samples give a mean of 14.0, a sigma of 9.2 and a worst
+sample of 43.5 ppm/C (sample 7), so every sample meets 50 ppm/C there. The rows now also run
+at the crossing of bcs HBTs with wcs rppd, whose nominal tilt is 32 ppm/C. There the 40
+samples give a mean of 27.9, a sigma of 15.3 and a worst sample of 60.7 ppm/C (sample 4), and
+3 samples exceed 50 ppm/C. The model's 2000 draws at the same corner give a sigma of 15.8 and
+15% of parts above 50 ppm/C. No trade of instance counts within the supply-current row can
+remove a slope of that size, so both rows stay stretch rows until the trim of a2.
+
 10 Ground returns
 =================
 

@@ -5,12 +5,12 @@ Design review
 The plan was reviewed before design work by reviewers who had only the specification, the plan
 and the locked limits. They worked concrete cases by hand from the kit's model cards and found
 the DR rows below. A second reading added EN-1, a review of the first cut on transistors added
-the RV rows, and the model's own case is MD-1. Each row gives the failing case, its severity,
-the fix, and the test or run that now covers it. "None yet" in the fix column means that the
-case is shown by the named run but not mended. Figures are from the sign-off run of
-2026-12-25 with hbt_array extracted and every other block on its schematic (dev_leak,
-stability, wake and model benches), or from the crossing runs and mismatch runs that the rows
-name.
+the RV rows, of which RV-9 to RV-14 come from a review of the drawn core, and the model's own
+case is MD-1. Each row gives the failing case, its severity, the fix, and the test or run that
+now covers it. "None" in the fix column means that the case is shown by the named run but not
+mended. Figures are from the second sign-off run in CI's clean clone of 2026-12-25, with both
+arrays extracted and every other block on its schematic, or from the crossing runs and the
+runs outside CI that the rows name.
 
 1 Findings
 ==========
@@ -48,9 +48,11 @@ The findings are listed in the following table.
      - serious
      - PTAT-derived currents at slow and -40 C are 0.7 times typical, so a 15 us typical wake
        grows past the limit.
-     - Wake budget set at the slow corner.
-     - wake bench at every corner, which also times E1 and B2 into their 1% bands. At slow
-       E1 settles in 9.1 us, B2 in 11.0 us and VREF in 11.7 us (datasheet, section 5).
+     - Wake budget set at the slow corner. Its premise that slow and cold gives the longest
+       wake does not hold (RV-12): slow_hot wakes later.
+     - wake bench at every corner, slow_hot among them, which also times E1 and B2 into their
+       1% bands. At slow_hot E1 settles in 11.2 us, B2 in 12.4 us and VREF in 13.1 us, and at
+       slow in 9.3, 10.8 and 11.5 us (datasheet, section 5).
    * - DR-5
      - serious
      - VREF overshoots toward VBE1 while B2 is low. A measure that takes the first entry into
@@ -71,9 +73,10 @@ The findings are listed in the following table.
        spread and a drift slope that the corner runs cannot see.
      - QY split into two instances, QZ and BJT2 one instance per emitter.
      - vref27 bench with 40 mismatch samples (spread row), the drift bench with 40
-       samples at tt (drift_mismatch rows, RV-1), and the model bench's 2000 draws at tt:
-       spread 0.57% against 0.55% from the transistors, drift mean 13.8 and sigma 10.0 ppm/C
-       against 14.2 and 12.8, and 99.75% of draws within 50 ppm/C (datasheet, section 7).
+       samples at tt and 40 at the crossing (drift_mismatch rows, RV-1, RV-10), and the model
+       bench's 2000 draws at every corner. At tt the model gives a spread of 0.57% against
+       0.56% from the extracted core, and a drift mean and sigma of 13.8 and 10.0 ppm/C
+       against 14.0 and 9.2 (datasheet, section 7).
    * - DR-8
      - minor
      - 50 dB PSRR is 3.16 mV/V at VREF, not 1.4 mV/V.
@@ -111,8 +114,10 @@ The findings are listed in the following table.
        21 samples.
      - QY raised to three instances at 14 uA each (Idd 67.3 uA at tt). Two other trades
        were recorded and rejected (*Derivation of a2, the density ratio and VREF*, section 9).
-     - drift_mismatch and drift_mismatch_sigma rows, 40 samples at tt with hbt_array
-       extracted. Not met: worst 59.0 ppm/C and sigma 12.8 ppm/C, listed in signoff/pending.
+     - drift_mismatch and drift_mismatch_sigma rows, 40 samples at tt and at the crossing on
+       the extracted core. At tt every sample is within 50 ppm/C (worst 43.5) but the sigma
+       is 9.2 ppm/C. Both rows are unmet at the crossing (RV-10) and listed in
+       signoff/pending.
    * - RV-2
      - serious
      - Drift at the crossings: bcs HBTs with wcs resistors gave 38.1 ppm/C.
@@ -180,8 +185,10 @@ The findings are listed in the following table.
        corner.
      - drift_mismatch and drift_mismatch_sigma with 40 samples at tt and at hbt_bcs_res_wcs,
        every sample giving a figure (*Drift operating point under mismatch* in doc/failures),
-       and the model bench's yield at every corner (datasheet, section 7). Both rows stay
-       unmet stretch rows, listed in signoff/pending with their figures.
+       and the model bench's yield at every corner (datasheet, sections 4 and 7). At the
+       crossing the worst sample is 60.7 ppm/C, 3 of 40 exceed 50 ppm/C and the sigma is
+       15.3 ppm/C; the model puts 15% of parts there above 50 ppm/C. Both rows stay unmet
+       stretch rows, listed in signoff/pending with their figures.
    * - RV-11
      - serious
      - The noise and PSRR benches read only AC vectors, so a core that never started would
@@ -229,5 +236,5 @@ The findings are listed in the following table.
      - VBE equation with the card's depletion charge over VER, fitted for each role around
        its own currents (QY, QZ, BJT2), with finite beta, self-heating and leakage. Offsets,
        mirror ratios and resistor ratios come from block sweeps at the same corner.
-     - model row at every corner: 0.033 to 0.051 mV. The RPTAT fault (one unit short) moves
-       it to 7.7 mV and is caught.
+     - model row at every corner: 0.031 to 0.039 mV on the extracted core. The RPTAT fault
+       (one unit short) moves it to 7.7 to 7.8 mV and is caught.

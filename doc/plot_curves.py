@@ -28,6 +28,11 @@ CORNERS = [("tt", "tt", "tt, 3.3 V"), ("slow_vdd_3.0", "slow", "slow, 3.0 V"),
 NOISE_RUNS = [("tt_temp_-40", "tt, -40 C"), ("tt_temp_125", "tt, 125 C"),
               ("slow_temp_-40", "slow, -40 C"), ("slow_temp_125", "slow, 125 C")]
 PSRR_RUNS = [("tt", "tt, 3.3 V"), ("slow", "slow, 3.0 V"), ("fast", "fast, 3.6 V")]
+DRIFT_CORNERS = {
+    "tt": ("drift_histogram.png", "Drift over mismatch, tt, model and transistors"),
+    "hbt_bcs_res_wcs": ("drift_histogram_crossing.png",
+                        "Drift over mismatch, crossing, model and transistors"),
+}
 SIZE = (6, 3.4)
 SAMPLES = 40
 
@@ -50,7 +55,7 @@ def vref_temperature(spec, target):
         axes.plot(model[:, 0], model[:, 1] * 1e3, "--", color=line.get_color(), label=f"{label}, model")
     axes.set_xlabel("Temperature (C)")
     axes.set_ylabel("VREF (mV)")
-    axes.set_title("VREF against temperature, hbt_array extracted, with the model")
+    axes.set_title("VREF against temperature, extracted core, with the model")
     finish(figure, axes, target, "vref_temperature.png")
 
 
@@ -64,7 +69,7 @@ def wake(spec, target):
     axes.plot(time, table.real("v(vref)"), label="VREF")
     axes.set_xlabel("Time (us)")
     axes.set_ylabel("Voltage (V)")
-    axes.set_title("Wake with 1 us and 10 us EN-low pulses, slow, hbt_array extracted")
+    axes.set_title("Wake with 1 us and 10 us EN-low pulses, slow, extracted core")
     finish(figure, axes, target, "wake.png", legend="upper right")
 
 
@@ -75,7 +80,7 @@ def noise(spec, target):
         axes.loglog(table.scale, table.real("onoise_spectrum") * 1e9, label=label)
     axes.set_xlabel("Frequency (Hz)")
     axes.set_ylabel("Noise at VREF (nV/rtHz)")
-    axes.set_title("Output noise density, hbt_array extracted")
+    axes.set_title("Output noise density, extracted core")
     finish(figure, axes, target, "noise.png")
 
 
@@ -86,7 +91,7 @@ def psrr(spec, target):
         axes.semilogx(table.scale, -20 * np.log10(np.abs(table.complex("v(vref)"))), label=label)
     axes.set_xlabel("Frequency (Hz)")
     axes.set_ylabel("PSRR (dB)")
-    axes.set_title("Supply rejection at VREF, hbt_array extracted")
+    axes.set_title("Supply rejection at VREF, extracted core")
     finish(figure, axes, target, "psrr.png")
 
 
@@ -98,29 +103,39 @@ def transistor_samples(spec):
         if not found:
             raise SystemExit(f"vref27 sample {sample}: no vref in its log")
         vref.append(float(found.group(1)))
+    drift = {corner: [] for corner in DRIFT_CORNERS}
     with open(spec / "values.csv") as handle:
-        drift = [float(row["value"]) for row in csv.DictReader(handle) if row["row"] == "drift_mismatch"]
-    if len(drift) != SAMPLES:
-        raise SystemExit(f"values.csv holds {len(drift)} drift_mismatch samples, not {SAMPLES}")
-    return np.array(vref), np.array(drift)
+        for row in csv.DictReader(handle):
+            corner = row["where"].split()[0]
+            if row["row"] == "drift_mismatch" and corner in drift:
+                drift[corner].append(float(row["value"]))
+    for corner, values in drift.items():
+        if len(values) != SAMPLES:
+            raise SystemExit(f"values.csv holds {len(values)} drift_mismatch samples at {corner}, "
+                             f"not {SAMPLES}")
+    return np.array(vref), {corner: np.array(values) for corner, values in drift.items()}
+
+
+def histogram(target, name, model, samples, label, unit, title):
+    figure, axes = plt.subplots(figsize=SIZE, dpi=100)
+    bins = np.histogram_bin_edges(np.concatenate([model, samples]), bins=30)
+    axes.hist(model, bins=bins, density=True, alpha=0.5, label=f"model, {model.size} draws")
+    axes.hist(samples, bins=bins, density=True, histtype="step", linewidth=1.5,
+              label=f"transistors, {samples.size} samples")
+    axes.set_xlabel(f"{label} ({unit})")
+    axes.set_ylabel("Density")
+    axes.set_title(title)
+    finish(figure, axes, target, name)
 
 
 def histograms(spec, target):
-    draws = np.loadtxt(spec / "model" / "tt" / "model_draws.txt", skiprows=1)
     vref, drift = transistor_samples(spec)
-    for name, model, samples, label, unit, scale in (
-            ("vref27_histogram.png", draws[:, 0], vref, "VREF at 27 C", "mV", 1e3),
-            ("drift_histogram.png", draws[:, 1], drift, "Box drift", "ppm/C", 1.0)):
-        figure, axes = plt.subplots(figsize=SIZE, dpi=100)
-        bins = np.histogram_bin_edges(np.concatenate([model, samples]) * scale, bins=30)
-        axes.hist(model * scale, bins=bins, density=True, alpha=0.5,
-                  label=f"model, {model.size} draws")
-        axes.hist(samples * scale, bins=bins, density=True, histtype="step", linewidth=1.5,
-                  label=f"transistors, {samples.size} samples")
-        axes.set_xlabel(f"{label} ({unit})")
-        axes.set_ylabel("Density")
-        axes.set_title(f"{label} over mismatch at tt, model against transistors")
-        finish(figure, axes, target, name)
+    draws = np.loadtxt(spec / "model" / "tt" / "model_draws.txt", skiprows=1)
+    histogram(target, "vref27_histogram.png", draws[:, 0] * 1e3, vref * 1e3, "VREF at 27 C", "mV",
+              "VREF at 27 C over mismatch at tt, model against transistors")
+    for corner, (name, title) in DRIFT_CORNERS.items():
+        draws = np.loadtxt(spec / "model" / corner / "model_draws.txt", skiprows=1)
+        histogram(target, name, draws[:, 1], drift[corner], "Box drift", "ppm/C", title)
 
 
 def main():
