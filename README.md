@@ -212,11 +212,13 @@ rppd films in the extracted res_array*, doc/failures).
 .ci/run is the CI job. It installs its system and Python packages, runs the tests with `make
 test`, draws the arrays and builds the extracted res_array with `make layout`, runs `signoff
 run` on each configuration in signoff/ (the two array configurations beside the main one),
-and prints signoff/pending. A SIGNOFF FAIL fails CI. Its second clean-clone run of 2026-12-25
-took 1751 s on 8 cores with an empty HOME, and every configuration ended SIGNOFF PASS. That is
-above the aim of 20 minutes. Most of it is the 80 drift runs over mismatch on the extracted
-core, which keep the Sparse solver because KLU, three times as fast, failed operating points
-(*Drift operating point under mismatch*, doc/failures).
+and prints signoff/pending. A SIGNOFF FAIL fails CI. Its clean-clone run of the current
+sources on 2026-12-25 took 1523 s on 8 cores with an empty HOME, every configuration ended
+SIGNOFF PASS, and every figure equalled that of the second run, which the tables above quote
+(1751 s, beside other work on the same machine). That meets the specification's aim of 30
+minutes but not the project's own aim of 20. Most of it is the 80 drift runs over mismatch on
+the extracted core, which keep the Sparse solver because KLU, three times as fast, failed
+operating points (*Drift operating point under mismatch*, doc/failures).
 
 ## 6 Repository
 
