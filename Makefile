@@ -44,8 +44,11 @@ gds:
 	$(KLAYOUT_PYTHON) layout/draw_core.py
 
 # drawn arrays, and res_array extracted with its film capacitance moved, into build/netlists
+# The extraction logs to a folder made afresh. Of two planted-fault builds
+# running together, one once stopped on signoff's lock of the default folder.
 layout: gds
-	$(SIGNOFF) extract signoff/res_array.toml res_array
+	rm -rf build/extract
+	$(SIGNOFF) extract signoff/res_array.toml res_array --out build/extract
 	$(PYTHON) layout/film_caps.py
 
 # datasheet curves from the last sign-off run (needs doc/requirements.txt)

@@ -14,3 +14,8 @@ switches, the operating point converges from all-zero nodes at every corner with
 in the faulty circuit too, so the guesses were removed.
 
 All figures are from the schematic, in psrr and drift runs at tt outside CI.
+
+The limits of 1000 were later returned to ngspice's defaults, because every failed attempt at
+an operating point then ran to 1000 iterations (*Operating-point iteration limits*). The drift
+sweeps, which now start at 25 C from the core's working point, converge at every corner and in
+every mismatch sample at the defaults, in a whole sign-off run on the extracted core outside CI.
