@@ -198,7 +198,11 @@ of each run is its verdict, and only SIGNOFF PASS is signed off. signoff/pending
 drift-mismatch rows, which are stretch rows, unmet after three recorded attempts, and one row
 whose reason starts with 'tool:': the tool's extraction gives the wiring of an npn13G2 no
 resistance, so the drawn return resistances that layout/draw_core.py prints, and the drift
-runs with them, stand in.
+runs with them, stand in. The locked limits also hold five rows of the trim register (its
+self-checking bench, its reset test and the kit's OpenROAD flow). The register is not built
+yet, so those rows stand open in signoff/pending, beside the project's own rows for the trim
+of a2, the register and its planted logic fault, and amber_ref.toml ends SIGNOFF OPEN until
+they are met.
 
 The tool's extraction of res_array leaves each of the 111 rppd films as a node of its own,
 held to ground by 1e15 Ohm, and those nodes made a drift run about eight times slower. `make
@@ -213,12 +217,16 @@ rppd films in the extracted res_array*, doc/failures).
 test`, draws the arrays and builds the extracted res_array with `make layout`, runs `signoff
 run` on each configuration in signoff/ (the two array configurations beside the main one),
 and prints signoff/pending. A SIGNOFF FAIL fails CI. Its clean-clone run of the current
-sources on 2026-12-25 took 1523 s on 8 cores with an empty HOME, every configuration ended
-SIGNOFF PASS, and every figure equalled that of the second run, which the tables above quote
-(1751 s, beside other work on the same machine). That meets the specification's aim of 30
-minutes but not the project's own aim of 20. Most of it is the 80 drift runs over mismatch on
-the extracted core, which keep the Sparse solver because KLU, three times as fast, failed
-operating points (*Drift operating point under mismatch*, doc/failures).
+sources on 2026-12-25 took 754 s on 8 cores with an empty HOME. Both array configurations
+ended SIGNOFF PASS and the main one SIGNOFF OPEN, with only the trim register's five rows
+open, and every figure equalled that of the second run to the digits that the tables above
+quote. That meets the specification's aim of 30 minutes and the project's own aim of 20. The
+same sources had taken 1523 s while the configuration raised ngspice's iteration limits to
+1000, because the operating point of the whole circuit then spent thousands of iterations in
+failed attempts before it converged (*Operating-point iteration limits*, doc/failures). Most
+of the run is still the 80 drift runs over mismatch on the extracted core, which keep the
+Sparse solver because KLU failed operating points (*Drift operating point under mismatch*,
+doc/failures).
 
 ## 6 Repository
 
