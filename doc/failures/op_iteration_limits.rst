@@ -6,19 +6,20 @@ to carry an early slow-corner temperature sweep (*Slow-corner temperature sweep*
 present circuit the direct Newton solution of the whole circuit's operating point fails in
 nearly every run, from the drift bench's starting point as well as from zero, and ngspice then
 steps gmin. At 1000, each failed attempt and each failed gmin step ran up to 1000 iterations.
-The 25 C operating point of the drift bench at tt took 4148 iterations (11.8 s) and reached
-the same VREF that ngspice's default limits reach in 548 iterations (1.0 s). Each of the drift
-bench's two sweeps starts with such a point, and every AC analysis of the stability bench
-computes one.
+The operating point of the drift bench's circuit at tt and 27 C took 4148 iterations (11.8 s)
+and reached the same VREF that limits of 100 reach in 548 iterations (1.0 s). The
+first point of each of the bench's two sweeps, at 25 C, took about 9200 iterations, and every
+AC analysis of the stability bench starts with an operating point too.
 
 The limits are now ngspice's defaults (100 for itl1 and 50 for itl2). The operating points
-of all 91 drift runs of a sign-off (80 mismatch samples and the nominal runs) took 558,182
-iterations at 1000, 73,275 at 100 and 71,375 at the defaults, with VREF equal to every printed
-digit in each run. A whole run of signoff/amber_ref.toml outside CI then used 5381
-CPU-seconds against 9359 before, when one planted fault had stopped at its build and run nothing. The mean drift run fell from 63 to 34 s, the stability run
-from 128 to 20 s and the model bench from 134 to 37 s. Every figure of that run equals the
-earlier one to six digits, except the drift sweeps' differences from their check wakes, which
-moved by less than 1e-6 mV.
+of all 91 drift decks of a sign-off (80 mismatch samples and the nominal runs), each at its
+deck's own temperature, took 558,182 iterations at 1000, 73,275 at 100 and 71,375 at the
+defaults, with VREF equal to every printed digit in each deck. A whole run of
+signoff/amber_ref.toml outside CI then used 5381 CPU-seconds against 9359 before, although in
+the earlier run one planted fault had stopped at its build and run nothing. The mean drift run
+fell from 63 to 34 s, the stability run from 128 to 20 s and the model bench from 134 to 37 s.
+Every figure of that run equals the earlier one to five digits, except the drift sweeps'
+differences from their check wakes, which moved by less than 1e-6 mV.
 
 A step limit of 200 ns on the drift bench's three check wakes, which spend half their points
 holding a settled VREF at 20 ns, was tried as well. It stopped mismatch samples 16 at tt and
@@ -34,5 +35,5 @@ build/extract, which it removes first.
 
 The runs are ``signoff run signoff/amber_ref.toml`` on 8 cores outside CI before and after
 the change, ``signoff sim signoff/amber_ref.toml drift --samples 40 --corner
-tt,hbt_bcs_res_wcs`` for the step limits, and the 25 C operating points of all 91 drift decks
-of a sign-off rerun alone at each set of limits.
+tt,hbt_bcs_res_wcs`` for the step limits, and the operating points of all 91 drift decks of a
+sign-off rerun alone at each set of limits.
