@@ -8,7 +8,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/amber_ref.toml
 SIM     := build/sim
 
-.PHONY: sim wake drift model test signoff crossings cells gds layout plots clean
+.PHONY: sim wake drift model trim test signoff crossings cells gds layout plots clean
 
 # whole circuit at tt: wake with its EN-low pulses, then the drift sweep
 sim: wake drift
@@ -23,6 +23,16 @@ drift: layout
 model: layout
 	$(SIGNOFF) sim $(CONFIG) model --corner tt --out $(SIM)/model
 
+# trim search over 40 samples at every corner, outside CI, recorded in doc/trim.rst
+# A run that fails stays in the record as a failure, so the report is written
+# whatever signoff returns.
+TRIM_CORNERS := tt,slow,fast,hbt_bcs_res_wcs,slow_hot
+trim: layout
+	rm -rf build/trim
+	-$(SIGNOFF) sim $(CONFIG) trim --corner $(TRIM_CORNERS) --samples 40 --out build/trim
+	$(PYTHON) benches/trim_report.py build/trim doc/trim.rst \
+	    --command "$(SIGNOFF) sim $(CONFIG) trim --corner $(TRIM_CORNERS) --samples 40 --out build/trim"
+
 test:
 	$(PYTHON) -m pytest -q tests
 
@@ -34,10 +44,13 @@ crossings: layout
 	$(PYTHON) benches/crossings.py
 
 # generated netlists
-cells: cells/res_array.sp
+cells: cells/res_array.sp cells/trim_tree.sp
 
 cells/res_array.sp: cells/gen_res_array.py
 	$(PYTHON) cells/gen_res_array.py
+
+cells/trim_tree.sp: cells/gen_trim_tree.py
+	$(PYTHON) cells/gen_trim_tree.py
 
 # drawn arrays, into build/gds
 gds:

@@ -42,6 +42,11 @@ VREF_HIGH      = 0.60       # V
 OP_TABLE       = "op.txt"
 OP_SCALES      = ("point",)
 OFF_FLOOR      = -1e-9      # A, lowest disabled current taken as ringing
+TRIM_SHAPE     = ("trim_shape_hot.txt", "trim_shape_cold.txt")
+TRIM_CODE_FILE = "trim_codes.txt"
+TRIM_CODES     = 128
+TRIM_MIDDLE    = 64
+NOMINAL_K      = 300.15     # K, 27 C
 
 
 class MeasureError(TableError):
@@ -485,6 +490,7 @@ RES_GENERATOR = "cells/gen_res_array.py"
 QY_NODES      = ("E1", "E1", "VSSQY", "VSS")
 QZ_NODES      = ("BZ", "BZ", "EZ", "VSS")
 RATIOS        = (("r4_r3", "R4", "R3"), ("r1_r2", "R1", "R2"))
+TAP_UNITS     = 1 / 32      # one tap of the trim segment, its design value in units
 
 
 def printed(log, name):
@@ -524,24 +530,65 @@ def dvbe_norm(dvbe_vt, current_ratio, qy, qz):
     return dvbe_vt / math.log(density)
 
 
-def unit_counts(generator):
-    """Unit counts of each string, from the STRINGS table of the generator."""
+def res_generator(generator):
+    """The res_array generator, with its STRINGS table and any tap SEGMENT."""
     spec = importlib.util.spec_from_file_location("gen_res_array", generator)
     module = importlib.util.module_from_spec(spec)
     try:
         spec.loader.exec_module(module)
     except OSError as error:
         raise MeasureError(f"{generator}: {error.strerror}") from None
+    return module
+
+
+def unit_counts(module, code):
+    """Units of each string at a trim code, with the taps that the code leaves on each side."""
     counts = {name: units for name, _, _, units, _ in module.STRINGS}
+    if hasattr(module, "SEGMENT"):
+        _, top, bottom, taps, _ = module.SEGMENT
+        for name, start, end, _, _ in module.STRINGS:
+            counts[name] += TAP_UNITS * ((taps - code) * (end == top) + code * (start == bottom))
     missing = [name for _, upper, lower in RATIOS for name in (upper, lower) if not counts.get(name)]
     if missing:
-        raise MeasureError(f"{generator}: no units for {', '.join(missing)}")
+        raise MeasureError(f"no units for {', '.join(missing)}")
     return counts
 
 
 # -----------------------------------------------------------------------------
 # command line
 # -----------------------------------------------------------------------------
+
+def code_points(path):
+    """Codes and their VREF, one operating point a line, code and VREF last."""
+    try:
+        with open(path) as handle:
+            rows = [line.split() for line in handle if line.strip()]
+        code, vref = np.array([[float(row[-2]), float(row[-1])] for row in rows]).T
+    except (OSError, ValueError, IndexError) as error:
+        raise MeasureError(f"{os.path.basename(path)}: {error}") from None
+    require_rising(code, os.path.basename(path))
+    if np.any(code != np.round(code)) or code[0] != 0 or code[-1] != TRIM_CODES - 1 \
+            or TRIM_MIDDLE not in code:
+        raise MeasureError(f"{os.path.basename(path)} lacks code 0, {TRIM_MIDDLE} or "
+                           f"{TRIM_CODES - 1}, or holds a code that is not whole")
+    return code.astype(int), vref
+
+
+def knob_slopes(temperature, shape, vref_codes, middle):
+    """Slope change in ppm/C of the middle VREF for each code's VREF change at 27 C.
+
+    The tap moves VREF by beta dk (VBE1 - VBE2), so a change at 27 C scales
+    by the box chord of VBE1 - VBE2 over its value at 27 C.
+    """
+    if temperature[0] > TEMP_LOW or temperature[-1] < TEMP_HIGH:
+        raise MeasureError(f"shape sweep does not cover {TEMP_LOW:g} to {TEMP_HIGH:g} C")
+    at_room = float(np.interp(TEMP_ROOM, temperature, shape))
+    if at_room <= 0:
+        raise MeasureError("VBE1 - VBE2 is not positive at 27 C")
+    chord = (np.interp(TEMP_HIGH, temperature, shape) - np.interp(TEMP_LOW, temperature, shape)) \
+        / (TEMP_HIGH - TEMP_LOW)
+    return (vref_codes - middle) / at_room * chord / middle * 1e6, chord / at_room * NOMINAL_K
+
 
 def figures_wake(folder, options):
     table = read_table(os.path.join(folder, "wake.txt"), ("time",))
@@ -643,10 +690,47 @@ def figures_dvbe(folder, options):
 
 
 def figures_ratio(folder, options):
+    """Each ratio at the middle code, and a trimmed one also at both end codes."""
     log = read_log(folder)
-    units = unit_counts(options.generator)
-    return [(f"{ratio}_error_pct", (printed(log, ratio) * units[lower] / units[upper] - 1) * 100)
-            for ratio, upper, lower in RATIOS]
+    module = res_generator(options.generator)
+    taps = module.SEGMENT[3] if hasattr(module, "SEGMENT") else 0
+    middle = unit_counts(module, taps // 2)
+    figures = [(f"{ratio}_error_pct", (printed(log, ratio) * middle[lower] / middle[upper] - 1) * 100)
+               for ratio, upper, lower in RATIOS]
+    for code in (0, taps - 1) if taps else ():
+        units = unit_counts(module, code)
+        figures += [(f"{ratio}_code{code}_error_pct",
+                     (printed(log, f"{ratio}_code{code}") * units[lower] / units[upper] - 1) * 100)
+                    for ratio, upper, lower in RATIOS if units[upper] != middle[upper]]
+    return figures
+
+
+def figures_trim_step(folder, options):
+    pieces = []
+    for name in TRIM_SHAPE:
+        table = read_table(os.path.join(folder, name), TEMP_SCALES)
+        pieces.append((table.scale, table.real("v(xdut.e1)") - table.real("v(xdut.b2)")))
+    temperature, shape = join_sweeps(pieces)
+    code, vref = code_points(os.path.join(folder, TRIM_CODE_FILE))
+    middle = float(vref[code == TRIM_MIDDLE][0])
+    slopes, knob_shape = knob_slopes(temperature, shape, vref, middle)
+    figures = [("vref_middle", middle),
+               ("range_low_ppm", float(slopes[0])),
+               ("range_high_ppm", float(slopes[-1])),
+               ("range_ppm", float(min(-slopes[0], slopes[-1]))),
+               ("knob_shape", knob_shape)]
+
+    # steps between adjacent codes that were run
+    adjacent = np.flatnonzero(np.diff(code) == 1)
+    if adjacent.size:
+        steps, slope_steps = np.diff(vref)[adjacent], np.diff(slopes)[adjacent]
+        figures += [("steps", float(adjacent.size)),
+                    ("step_min_mv", float(np.min(steps)) * 1e3),
+                    ("step_max_mv", float(np.max(steps)) * 1e3),
+                    ("step_mean_mv", float(np.mean(steps)) * 1e3),
+                    ("slope_step_ppm", float(np.mean(slope_steps))),
+                    ("slope_step_max_ppm", float(np.max(slope_steps)))]
+    return figures
 
 
 def read_log(folder):
@@ -679,6 +763,8 @@ def parse(arguments):
     kinds.add_parser("iq", help="supply current (iq.txt)").set_defaults(measure=figures_iq)
     kinds.add_parser("noise", help="noise at 1 kHz (op.txt, noise.txt)").set_defaults(measure=figures_noise)
     kinds.add_parser("psrr", help="PSRR (op.txt, psrr.txt)").set_defaults(measure=figures_psrr)
+    kinds.add_parser("trim_step", help="VREF steps of the trim code and their slope range "
+                     "(trim_codes.txt, trim_shape_*.txt)").set_defaults(measure=figures_trim_step)
     stability = kinds.add_parser("stability", help="loop margins (op.txt, stb_NAME_v.txt, stb_NAME_i.txt)")
     stability.add_argument("loops", nargs="+", metavar="NAME")
     stability.set_defaults(measure=figures_stability)

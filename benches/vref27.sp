@@ -11,11 +11,31 @@ CSUP  vdd  0    100p
 VENS  ens  0    pulse(0 {vdd} 1u 10n 10n 1 2)
 REN   ens  en   1k
 
-XDUT  vdd 0 en vref amber_ref
+* trim code, the middle code unless a run alters it
+* Each pin is driven from VDD or ground through 10 kOhm.
+.param trim_code = 64
+.func bit(n) {floor(trim_code / 2**n) - 2 * floor(trim_code / 2**(n + 1))}
+ETRIM0 code0 0 vdd 0 {bit(0)}
+ETRIM1 code1 0 vdd 0 {bit(1)}
+ETRIM2 code2 0 vdd 0 {bit(2)}
+ETRIM3 code3 0 vdd 0 {bit(3)}
+ETRIM4 code4 0 vdd 0 {bit(4)}
+ETRIM5 code5 0 vdd 0 {bit(5)}
+ETRIM6 code6 0 vdd 0 {bit(6)}
+RTRIM0 code0 trim0 10k
+RTRIM1 code1 trim1 10k
+RTRIM2 code2 trim2 10k
+RTRIM3 code3 trim3 10k
+RTRIM4 code4 trim4 10k
+RTRIM5 code5 trim5 10k
+RTRIM6 code6 trim6 10k
+
+XDUT  vdd 0 en vref trim0 trim1 trim2 trim3 trim4 trim5 trim6 amber_ref
 CL    vref 0    2p
 
 .control
 set num_threads=1
+
 save v(vref)
 tran 20n 40u
 meas tran vref avg v(vref) from=36u to=40u

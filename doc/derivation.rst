@@ -15,8 +15,9 @@ VREF is the weighted sum of two npn13G2 base-emitter voltages,
 QY (BJT1) carries the PTAT current of the core and BJT2 a constant current taken from VREF
 through R5. The weight of VBE1 is exactly 1, so VREF is set by the process and by one
 resistor ratio. All resistors are built from one rppd unit, and k is a ratio of unit counts.
-The design uses 24 units for R4 and R1 and 16 units for R3 and R2, so k = 1.5 and
-a2 = -0.6.
+R1 and R2 use 24 and 16 units. R3 and R4 use 14 and 22 units, joined by a fine segment of
+128 short taps, one of which feeds amp_sum. The middle code gives R4/R3 = 300/200 kOhm, so
+k = 1.5 and a2 = -0.6 there, and Section 11 describes the trim.
 
 Every simulated figure in sections 2 to 6 comes from a device bench at schematic level (single
 kit devices with ideal bias laws), and names the bench and corner that made it, for example
@@ -142,7 +143,7 @@ BJT2                               8 instances (Nx = 1) at 18.2 nA each at 27 C,
 BJT2 current per emitter           18.38 nA at -40 C, 18.20 nA at 27 C, 17.83 nA at 125 C
 Density ratio J1/J2 at 27 C        769
 VBE1 - VBE2 at 27 C                0.1763 V (dev_vbe, tt)
-Resistor ratio k                   24/16 units, 300 kOhm/200 kOhm (dev_rppd, tt)
+Resistor ratio k                   300 kOhm/200 kOhm at the middle code (dev_rppd, tt)
 =================================  ===================================================
 
 The leakage and self-heating of the devices are listed below. The self-heating run is made at
@@ -376,3 +377,148 @@ The estimated returns raise VREF by 33 uV at tt and turn its least-squares slope
 resistance moves VREF by 329 uV and the slope by 0.77 uV/K, ten times as much, and at the
 crossing the three runs differ in the same way. The drift row is judged at 3.6 V, where the
 crossing gives 31.989 ppm/C with the estimated returns against 32.167 ppm/C without them.
+
+11 Trim of a2
+=============
+
+11.1 Fine segment
+-----------------
+
+R3 and R4 are joined by a fine segment of 128 taps, each an rppd 2 um wide and 2.75 um long.
+A 7-bit code c selects tap Tc through a binary tree of sg13_hv NMOS switches into amp_sum's
+inverting input, a gate, so no switch carries DC current. R3 holds 14 units and 128 - c taps,
+R4 holds 22 units and c taps, and with ρ the resistance of a tap over that of a unit,
+
+.. math::
+
+   k(c) = \frac{22 + c\,\rho}{14 + (128 - c)\,\rho}, \qquad
+   c(k) = \frac{k\,(14 + 128\,\rho) - 22}{(1 + k)\,\rho}.
+
+The middle code 64 gives k = 1.5 for ρ = 1/32. A higher code raises k, VREF and the slope.
+The model fits the tap over temperature at every corner as it fits the unit, draws each tap's
+own mismatch, and solves VREF(T) at any code. Its knob at tt is listed below (model bench,
+tt, run A of Section 11.3).
+
+======================================  ==============================================
+Quantity                                Value
+======================================  ==============================================
+Tap at 27 C, TC1                        390.4 Ohm, 70 ppm/K (unit 164 ppm/K)
+ρ at 27 C                               0.03122
+VREF at code 0, 64, 127                 381.3, 400.3, 423.9 mV
+Least-squares slope at code 0, 64, 127  -195, -3.0, +209 ppm/C
+Step at the middle code                 0.33 mV and 3.18 ppm/C
+Model against transistors               0.088, 0.080 and 0.065 mV at code 0, 64, 127
+======================================  ==============================================
+
+The last row is the worst difference over -40 to 125 C between the model and the whole
+circuit on transistors at the same code (err_code0_mv, err_mv and err_code127_mv).
+
+11.2 Trim procedures
+--------------------
+
+Both procedures read VREF at the middle code only, and model/trim.py turns the readings into
+a code. The one-temperature procedure reads VREF at 27 C and takes its distance from a flat
+part's reading as an error of the VT·ln(ratio) kind, whose slope over value is S times the
+knob's. The two-temperature procedure reads VREF at 27 C and at a hot temperature Th and brings
+their difference D to that of a flat part.
+
+.. math::
+
+   k_1 = 1.5 - S\,\frac{V_{27} - V_{flat}}{\partial V_{27}/\partial k}, \qquad
+   k_2 = 1.5 - \frac{(V_{Th} - V_{27}) - D_{flat}}{\partial D/\partial k}
+
+The code is c(k) rounded to the nearest integer and clipped to 0 to 127. The constants come
+from the model's nominal part at tt and are listed below (run A). A tester cannot know a part's
+corner, so the same constants serve every corner, and the model bench prints each corner's own
+values beside the figures (trim_* figures).
+
+====================  ===================  ==================================================
+Constant              Value at tt          Meaning
+====================  ===================  ==================================================
+ρ                     0.031217             tap over unit at 27 C
+V_flat                400.585 mV           27 C reading of a part that needs no trim
+∂V27/∂k               67.905 mV            27 C reading per unit of k
+S                     0.8781               errors' slope over value, over the knob's
+D_flat, ∂D/∂k, 125 C  0.117, 25.794 mV     difference of a flat part, and per unit of k
+D_flat, ∂D/∂k, 85 C   0.011, 15.164 mV     the same for Th = 85 C
+====================  ===================  ==================================================
+
+S is taken from a draw of every QY area against the knob and matches the estimate
+1.045/1.195 = 0.874, so a code that only restored VREF at 27 C would over-correct by 14%. At the
+crossing of bcs HBTs with wcs rppd the corner's own values differ from these by 0.10 mV
+(V_flat), 0.002 mV (∂V27/∂k), 0.1% (S) and 0.4% (∂D/∂k at 125 C), and ρ by 0.8%.
+
+11.3 Attempts
+-------------
+
+Each attempt applies its procedure to the same 2000 draws of the model at a corner, with the
+part's own readings and the constants above, and takes the box drift from -40 to 125 C at the
+computed code. Readings are taken as exact and at exactly 27 C and Th. The runs are the model
+bench, ``signoff sim signoff/amber_ref.toml model --corner <corner> --samples 0 --schematic``
+outside CI, with every block on its schematic because res_array's layout was being redrawn.
+Run A is at tt and run B at hbt_bcs_res_wcs. The results are listed below in ppm/C, with the
+lowest and highest code over the draws.
+
+==============================  ======  ======  ======  ===========  =========
+Procedure, tt (run A)           Mean    Sigma   Worst   Above 10     Codes
+==============================  ======  ======  ======  ===========  =========
+Untrimmed                       15.1    10.9    66.7    60 %         64
+(a) one temperature             8.1     5.5     32.9    31.3 %       35 to 84
+(b) offsets halved              4.8     2.6     17.6    4.8 %        38 to 82
+(b) offsets a third             3.8     1.7     14.4    0.5 %        39 to 82
+(c) 27 and 125 C                2.4     0.4     4.2     0            42 to 80
+(c) 27 and 85 C                 2.4     0.4     4.2     0            42 to 80
+==============================  ======  ======  ======  ===========  =========
+
+==============================  ======  ======  ======  ===========  =========
+Procedure, crossing (run B)     Mean    Sigma   Worst   Above 10     Codes
+==============================  ======  ======  ======  ===========  =========
+Untrimmed                       31.9    16.8    83.1    89.5 %       64
+(a) one temperature             8.4     5.4     31.9    31.6 %       45 to 93
+(b) offsets halved              5.0     2.5     18.2    5.0 %        48 to 91
+(b) offsets a third             4.0     1.7     12.4    0.7 %        49 to 90
+(c) 27 and 125 C                2.8     0.6     5.8     0            51 to 88
+(c) 27 and 85 C                 2.7     0.5     5.6     0            51 to 88
+==============================  ======  ======  ======  ===========  =========
+
+Attempt (a) is the one-temperature trim of the circuit as it stands. It removes the corner's
+tilt, since the crossing's errors are of the VT·ln(ratio) kind as well, but it reads the
+offsets of amp_sum (1.0 mV 1-sigma) and of the PTAT loop amplifier (2.3 mV at its input,
+0.5 mV at VREF) as tilt, and a third of the parts stay above 10 ppm/C.
+
+Attempt (b) scales the offset spreads of amp_sum and the PTAT loop amplifier by 1/2 and 1/3 in
+the model, which is what input pairs of four and nine times the area would give. The circuit
+was not changed. Even at a third, 0.5% of the parts at tt and 0.7% at the crossing remain above
+10 ppm/C.
+
+Attempt (c) adds a second trim temperature. Every part lies within 5.8 ppm/C at both corners,
+and the mean of 2.4 to 2.8 ppm/C is the curvature that the knob cannot touch plus up to half a
+step (1.6 ppm/C). The same procedure at slow gives a worst part of 3.1 ppm/C, and at fast
+7.0 ppm/C, both with no part above 10 ppm/C (model bench at slow and at fast, run as above
+with the same constants). The second temperature of 85 C does as well as 125 C in the model.
+125 C is chosen because its difference per unit of k is 1.7 times larger, so reading errors
+weigh less, and because the hot reading is then taken where BJT2 sits furthest outside the
+card's fitted range, so the trim measures what the model only extrapolates.
+
+11.4 Procedure
+--------------
+
+The figures support the two-temperature procedure at 27 and 125 C. With EN high, 3.3 V and the
+middle code, VREF is read after a soak at 27 C and after a soak at 125 C, and the code
+
+.. math::
+
+   c = \mathrm{round}\; c\!\left(1.5 - \frac{(V_{125} - V_{27}) - 0.117\ \mathrm{mV}}
+   {25.794\ \mathrm{mV}}\right), \quad \text{clipped to 0 to 127},
+
+is written after the second reading (model/trim.py, two_temperature_code). The test time is
+two soaks and two readings, and no reading at another code is needed, because the knob's
+size moves by less than 1% across the corners. One code step is 0.13 mV of the difference,
+so a 20 uV error in the difference moves the code by 0.16 step, about 0.5 ppm/C. A part tilted
+by 80 ppm/C changes its difference by 32 uV per degree of soak error, a quarter step. Every
+code over the draws at the four corners lies between 35 and 88, at least 35 steps from either
+end.
+
+A trim testbench on transistors must read VREF at 27 C and at 125 C with trim_code = 64,
+compute the code with two_temperature_code, and run the drift sweep at that code. The
+one-temperature procedure needs VREF at 27 C and trim_code = 64 only.

@@ -33,8 +33,10 @@ DRIFT_CORNERS = {
     "hbt_bcs_res_wcs": ("drift_histogram_crossing.png",
                         "Drift over mismatch, crossing, model and transistors"),
 }
+TRIM_PARTS = [("tt", 1), ("tt", 2), ("hbt_bcs_res_wcs", 1), ("hbt_bcs_res_wcs", 2)]
 SIZE = (6, 3.4)
-SAMPLES = 40
+SAMPLES = 16
+VREF27_SAMPLES = 40
 
 
 def finish(figure, axes, target, name, legend="best"):
@@ -97,7 +99,7 @@ def psrr(spec, target):
 
 def transistor_samples(spec):
     vref = []
-    for sample in range(1, SAMPLES + 1):
+    for sample in range(1, VREF27_SAMPLES + 1):
         log = (spec / "vref27" / f"tt_sample_{sample}" / "run.log").read_text()
         found = re.search(r"^vref\s+=\s+(\S+)", log, re.MULTILINE)
         if not found:
@@ -138,6 +140,25 @@ def histograms(spec, target):
         histogram(target, name, draws[:, 1], drift[corner], "Box drift", "ppm/C", title)
 
 
+def trim_curves(spec, target):
+    figure, axes = plt.subplots(figsize=SIZE, dpi=100)
+    for corner, sample in TRIM_PARTS:
+        folder = spec / "trim" / f"{corner}_sample_{sample}"
+        curves = {}
+        for run in ("untrimmed", "trimmed"):
+            tables = [read_table(folder / run / name, TEMP_SCALES) for name in DRIFT_SWEEPS]
+            curves[run] = join_sweeps([(table.scale, table.real("v(vref)")) for table in tables])
+        label = f"{'crossing' if corner != 'tt' else 'tt'}, sample {sample}"
+        line, = axes.plot(curves["untrimmed"][0], curves["untrimmed"][1] * 1e3, "--",
+                          label=f"{label}, middle code")
+        axes.plot(curves["trimmed"][0], curves["trimmed"][1] * 1e3, color=line.get_color(),
+                  label=f"{label}, trimmed")
+    axes.set_xlabel("Temperature (C)")
+    axes.set_ylabel("VREF (mV)")
+    axes.set_title("VREF before and after the two-temperature trim, extracted core")
+    finish(figure, axes, target, "trim_temperature.png", legend="lower left")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--spec", default="build/signoff/amber_ref/spec", type=pathlib.Path)
@@ -149,6 +170,7 @@ def main():
     noise(options.spec, options.out)
     psrr(options.spec, options.out)
     histograms(options.spec, options.out)
+    trim_curves(options.spec, options.out)
 
 
 if __name__ == "__main__":

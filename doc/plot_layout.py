@@ -38,8 +38,8 @@ def picture(name, width):
         view.set_layer_properties(layer, properties)
         layer.next()
 
-    # whole block, height from its aspect
-    box = view.cellview(0).cell.dbbox().enlarged(1.0, 1.0)
+    # whole block, height from its aspect, with room for the labels at its sides
+    box = view.cellview(0).cell.dbbox().enlarged(3.0, 1.5)
     height = max(1, round(width * box.height() / box.width()))
     target.parent.mkdir(parents=True, exist_ok=True)
     view.save_image_with_options(str(target), width, height, 0, 1, 0, box, False)

@@ -411,25 +411,58 @@ BAR_PITCH   = 1.0     # port bars outside the ring
 RES_RING    = 0.5     # tie ring width
 RES_IMPLANT = 0.03    # pSD past the tie ring
 LANES       = 4       # parallel tracks of each return, each with its own vias
+STUB_SPACE  = 0.5     # stub centres in one channel, Metal1 space 0.18
+CROSSING    = 1.0     # Metal2 bar joining the two tap bands
+
+
+class Row:
+    """A row of abutted rppd cells, centred on the array, with None for a dummy."""
+
+    def __init__(self, layout, cell, names):
+        self.cell, self.names = cell, names
+        self.outline = cell.dbbox()
+        self.pitch = self.outline.width()
+        metal = db.Region(cell.begin_shapes_rec(layout.layer(*METAL1)))
+        self.pads = sorted((shape.bbox().to_dtype(layout.dbu) for shape in metal.each()), key=lambda pad: pad.bottom)
+        self.x = self.y = 0.0
+
+    def place(self, centre):
+        self.x = centre - len(self.names) * self.pitch / 2 - self.outline.left
+
+    def pad(self, column, side):
+        return self.pads[side].moved(db.DVector(self.x + column * self.pitch, self.y))
+
+    def pad_y(self, side):
+        return self.y + self.pads[side].center().y
+
+
+def free_x(low, high, taken):
+    """The place in [low, high] nearest its middle that keeps STUB_SPACE from every x taken."""
+    steps = round((high - low) / GRID)
+    middle = (low + high) / 2
+    for x in sorted((low + k * GRID for k in range(steps + 1)), key=lambda x: abs(x - middle)):
+        if all(abs(x - other) >= STUB_SPACE for other in taken):
+            return round(x / GRID) * GRID
+    raise SystemExit(f"res_array: no room for a stub between {low:.2f} and {high:.2f} um")
 
 
 def res_array(layout, generator):
-    """Two rows of rppd units on one centroid, wired in three Metal2 channels."""
+    """Two rows of rppd units on one centroid, a band of taps above and below, wired in Metal2 channels."""
     spec = importlib.util.spec_from_file_location("gen_res_array", generator)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
-    if module.DUMMIES != 4:
-        raise SystemExit("res_array has two rows and a dummy at each end, so DUMMIES must be 4")
+    if module.DUMMIES != 4 or module.TAP_DUMMIES != 8:
+        raise SystemExit("res_array has two unit rows and four tap rows with a dummy at each end, "
+                         "so DUMMIES must be 4 and TAP_DUMMIES 8")
+    segment, start_node, end_node, taps, _ = module.SEGMENT
+    if taps % 8:
+        raise SystemExit("res_array: each tap band turns an even number of columns, so TAPS must be a multiple of 8")
     strings = module.STRINGS
     top = layout.create_cell("res_array")
-    cell = pcell(layout, module.UNIT)
-    outline = cell.dbbox()
-    metal = db.Region(cell.begin_shapes_rec(layout.layer(*METAL1)))
-    pads = sorted((shape.bbox().to_dtype(layout.dbu) for shape in metal.each()), key=lambda pad: pad.bottom)
-    pitch = outline.width()
-    stubs = (pads[0].left + RES_WIRE / 2, pads[0].right - RES_WIRE / 2)
+    unit = pcell(layout, module.UNIT)
+    tap = pcell(layout, module.TAP)
 
-    # row 0 interleaves half of every string, row 1 is row 0 turned by 180 degrees
+    # unit row 0 interleaves half of every string, unit row 1 is row 0 turned by 180 degrees
     units = {name: count for name, _, _, count, _ in strings}
     halves = {name: count // 2 for name, count in units.items()}
     total = sum(halves.values())
@@ -441,114 +474,213 @@ def res_array(layout, generator):
         sequence.append(name)
     odd = [name for name, count in units.items() if count % 2]
     half = total // 2
-    rows = [[None] + sequence[:half] + odd[0::2] + sequence[half:] + [None],
-            [None] + sequence[half:][::-1] + odd[1::2] + sequence[:half][::-1] + [None]]
+    unit_rows = [[None] + sequence[:half] + odd[0::2] + sequence[half:] + [None],
+                 [None] + sequence[half:][::-1] + odd[1::2] + sequence[:half][::-1] + [None]]
 
-    # pads of each net: row 0 left to right, then row 1 right to left, turning in the middle channel
-    nets = {}
+    # rows from the bottom: tap band A, the unit rows, tap band B
+    # Row k has its bottom pads in channel k and its top pads in channel k + 1. The unit
+    # rows start at one x, so their stubs in the middle channel keep apart.
+    columns = taps // 4
+    tap_row = [None] + [segment] * columns + [None]
+    rows = ([Row(layout, tap, tap_row), Row(layout, tap, tap_row)]
+            + [Row(layout, unit, names) for names in unit_rows]
+            + [Row(layout, tap, tap_row), Row(layout, tap, tap_row)])
+    outer = len(rows)
+
+    # ports: bars outside the ring at the left, taps leave at the sides, VSS on the ring
+    tap_ports = {f"T{code}" for code in range(taps)}
+    terminals = {node for _, start, end, _, _ in strings for node in (start, end)}
+    if terminals - set(module.PORTS) - {start_node, end_node} or "VSS" in terminals:
+        raise SystemExit("res_array: every string ends on a port other than VSS or on the tap segment")
+    bars = {port: BAR_PITCH * k
+            for k, port in enumerate(port for port in module.PORTS if port != "VSS" and port not in tap_ports)}
+    returns = [port for port in bars if port.startswith("VSS")]
+    ring_left = BAR_PITCH * len(bars)
+    width = max(len(row.names) * row.pitch for row in rows)
+    centre = ring_left + RES_RING + MARGIN + width / 2
+    ring_right = centre + width / 2 + MARGIN + RES_RING
+    for row in rows:
+        row.place(centre)
+    rows[3].x = rows[2].x
+    exits = (-BAR_PITCH / 2, ring_right + BAR_PITCH / 2)
+
+    # unit pads of each net: row 0 left to right, then row 1 right to left, turning in the middle channel
+    ends = {}
+    stubs = (rows[2].pads[0].left + RES_WIRE / 2, rows[2].pads[0].right - RES_WIRE / 2)
     for name, start, end, count, _ in strings:
-        order = [(0, column) for column, one in enumerate(rows[0]) if one == name]
-        order += [(1, column) for column, one in reversed(list(enumerate(rows[1]))) if one == name]
+        order = [(0, column) for column, one in enumerate(unit_rows[0]) if one == name]
+        order += [(1, column) for column, one in reversed(list(enumerate(unit_rows[1]))) if one == name]
         first_row = sum(row == 0 for row, _ in order)
         middle = first_row % 2 == 0 or first_row == len(order)
         nodes = [start] + [f"{name}_{k}" for k in range(1, count)] + [end]
         for k, (row, column) in enumerate(order):
-            for node, side in ((nodes[k], middle), (nodes[k + 1], not middle)):
-                channel = 1 if side else 2 * row
-                nets.setdefault(node, []).append((channel, row, column, side))
+            index = 2 + row
+            x = rows[index].x + column * rows[index].pitch + stubs[row]
+            for node, inward in ((nodes[k], middle), (nodes[k + 1], not middle)):
+                side = int(inward == (row == 0))
+                ends.setdefault(node, []).append((index + side, x, index, side))
             middle = not middle
 
-    # ports: bars outside the ring, VSS on the ring itself
-    terminals = {node for _, start, end, _, _ in strings for node in (start, end)}
-    if terminals - set(module.PORTS) or "VSS" in terminals:
-        raise SystemExit("res_array: every string ends on a port other than VSS")
-    bars = {port: BAR_PITCH * k for k, port in enumerate(port for port in module.PORTS if port != "VSS")}
-    returns = [port for port in bars if port.startswith("VSS")]
-    ring_left = BAR_PITCH * len(bars)
-    first_x = ring_left + RES_RING + MARGIN - outline.left
+    # tap chain: band B up one column and down the next from its left end, band A likewise from its right
+    chain = []
+    for pair, order in (((4, 5), range(1, columns + 1)), ((1, 0), range(columns, 0, -1))):
+        for k, column in enumerate(order):
+            steps = [(row, column) for row in pair]
+            chain += steps if k % 2 == 0 else steps[::-1]
 
-    def stub_x(row, column):
-        return first_x + column * pitch + stubs[row]
+    def taken(channel):
+        return [x for points in ends.values() for one, x, _, _ in points if one == channel]
 
-    # tracks, first fit from the left in each channel
+    def pad_stub(row, column, side, node):
+        pad = rows[row].pad(column, side)
+        x = free_x(pad.left + RES_WIRE / 2, pad.right - RES_WIRE / 2, taken(row + side))
+        ends.setdefault(node, []).append((row + side, x, row, side))
+
+    # tap joins: strips across the inner channels, turns beside a neighbour, outward turns leave the ring
+    strips, turns, outward = [], [], []
+    for index in (0, taps - 1):
+        row, column = chain[index]
+        neighbour = chain[1] if index == 0 else chain[-2]
+        pad_stub(row, column, int(neighbour[0] < row), start_node if index == 0 else end_node)
+    for index in range(1, taps):
+        (row, column), (next_row, next_column) = chain[index - 1], chain[index]
+        node = f"T{taps - index}"
+        if abs(row - next_row) > 1:
+            # the two bands meet on a bar outside the ring
+            crossing = node
+            for one, other in ((index - 1, index - 2), (index, index + 1)):
+                pad_stub(*chain[one], int(chain[other][0] < chain[one][0]), node)
+        elif column == next_column:
+            lower = min(row, next_row)
+            strips.append((lower, column))
+            x = rows[lower].pad(column, 1).center().x
+            ends.setdefault(node, []).append((lower + 1, x, lower, 1))
+        else:
+            side = row % 2
+            first = rows[row].pad(min(column, next_column), side)
+            second = rows[row].pad(max(column, next_column), side)
+            turns.append((row, min(column, next_column), side))
+            if row + side in (0, outer):
+                outward.append((node, first.right / 2 + second.left / 2, row, side))
+            else:
+                x = free_x(first.left + RES_WIRE / 2, second.right - RES_WIRE / 2, taken(row + side))
+                ends.setdefault(node, []).append((row + side, x, row, side))
+    bars[crossing] = ring_right + BAR_PITCH + CROSSING / 2
+
+    def reach(node, xs):
+        """Span of a track, from the port's bar or the nearer side of the array to the farthest stub."""
+        if node in bars:
+            xs = xs + [bars[node]]
+        elif node in tap_ports:
+            xs = xs + [exits[0] if sum(xs) / len(xs) < centre else exits[1]]
+        return min(xs), max(xs)
+
+    # tracks, first fit from the left in each channel, the longest of equal start first
+    # Tap exits to the left all start at the side, so the one from nearest the middle takes
+    # the track by the inner tap row. Beside the outer row, a long exit couples to the films
+    # of the taps next to its own, and layout/film_caps.py can no longer tell their units apart.
     spans = []
-    for node, ends in nets.items():
-        for channel in sorted({end[0] for end in ends}):
-            xs = [stub_x(row, column) for one, row, column, _ in ends if one == channel]
+    for node, points in ends.items():
+        for channel in sorted({point[0] for point in points}):
+            left, right = reach(node, [x for one, x, _, _ in points if one == channel])
             for lane in range(LANES if node in returns else 1):
-                spans.append((bars[node] if node in bars else min(xs), max(xs), channel, node, lane))
-    tracks, reach = {}, [[], [], []]
-    for left, right, channel, node, _ in sorted(spans):
-        free = [k for k, end in enumerate(reach[channel]) if end + RES_WIRE + TRACK / 2 < left]
-        k = free[0] if free else len(reach[channel])
-        reach[channel][k:k + 1] = [right]
+                spans.append((left, right, channel, node, lane))
+    tracks, reaches = {}, [[] for _ in range(outer + 1)]
+    for left, right, channel, node, _ in sorted(spans, key=lambda span: (span[0], -span[1], *span[2:])):
+        free = [k for k, end in enumerate(reaches[channel]) if end + RES_WIRE + TRACK / 2 < left]
+        k = free[0] if free else len(reaches[channel])
+        reaches[channel][k:k + 1] = [right]
         tracks.setdefault((channel, node), []).append(k)
 
-    # heights: ring, channel 0, row 0, channel 1, row 1, channel 2, ring
+    # heights, channel 0 at the bottom
     def height(channel):
-        return 2 * CLEARANCE + max(len(reach[channel]) - 1, 0) * TRACK
+        return 2 * CLEARANCE + max(len(reaches[channel]) - 1, 0) * TRACK
 
-    bases, rows_y = [RES_RING], []
-    for row in (0, 1):
-        rows_y.append(bases[-1] + height(row) - pads[0].bottom)
-        bases.append(rows_y[-1] + pads[1].top)
-    ring_top = bases[-1] + height(2) + RES_RING
+    bases = [RES_RING]
+    for index, row in enumerate(rows):
+        row.y = bases[-1] + height(index) - row.pads[0].bottom
+        bases.append(row.y + row.pads[1].top)
+    ring_top = bases[-1] + height(outer) + RES_RING
 
+    # Channels below the unit rows count their tracks from the top, as band B's turned by
+    # 180 degrees, so the long tap exits keep off the films of band A as they do in band B.
     def track_ys(channel, node):
+        if channel < 3:
+            return [bases[channel] + height(channel) - CLEARANCE - k * TRACK for k in tracks[channel, node]]
         return [bases[channel] + CLEARANCE + k * TRACK for k in tracks[channel, node]]
 
-    # units and dummies, dummies also tied to the ring
-    # Abutted units leave 40 nm slots in pSD and EXTBlock, so each row gets one piece of both.
-    for row, names in enumerate(rows):
-        for column in range(len(names)):
-            top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(first_x + column * pitch, rows_y[row])))
+    # cells and dummies, dummies also tied to the ring
+    # Abutted cells leave 40 nm slots in pSD and EXTBlock, so each row gets one piece of both.
+    for row in rows:
+        last = len(row.names) - 1
+        for column in range(last + 1):
+            top.insert(db.DCellInstArray(row.cell.cell_index(), db.DTrans(row.x + column * row.pitch, row.y)))
         for layer in (PSD, EXTBLK):
-            shape = db.Region(cell.begin_shapes_rec(layout.layer(*layer))).bbox().to_dtype(layout.dbu)
-            box(top, layer, first_x + shape.left, rows_y[row] + shape.bottom,
-                first_x + (len(names) - 1) * pitch + shape.right, rows_y[row] + shape.top)
-    ring_right = first_x + (max(map(len, rows)) - 1) * pitch + outline.right + MARGIN + RES_RING
+            shape = db.Region(row.cell.begin_shapes_rec(layout.layer(*layer))).bbox().to_dtype(layout.dbu)
+            box(top, layer, row.x + shape.left, row.y + shape.bottom,
+                row.x + last * row.pitch + shape.right, row.y + shape.top)
+        for side in (0, 1):
+            first, final = row.pad(0, side), row.pad(last, side)
+            box(top, METAL1, ring_left + RES_RING / 2, first.bottom, first.right, first.top)
+            box(top, METAL1, final.left, final.bottom, ring_right - RES_RING / 2, final.top)
     tie_ring(top, db.DBox(ring_left + RES_RING, RES_RING, ring_right - RES_RING, ring_top - RES_RING),
              RES_RING, RES_IMPLANT)
-    for row, names in enumerate(rows):
-        for pad in pads:
-            y1, y2 = rows_y[row] + pad.bottom, rows_y[row] + pad.top
-            box(top, METAL1, ring_left + RES_RING / 2, y1, first_x + pad.right, y2)
-            box(top, METAL1, first_x + (len(names) - 1) * pitch + pad.left, y1, ring_right - RES_RING / 2, y2)
+
+    # tap joins on Metal1
+    for lower, column in strips:
+        below, above = rows[lower].pad(column, 1), rows[lower + 1].pad(column, 0)
+        box(top, METAL1, below.left, below.bottom, below.right, above.top)
+    for row, column, side in turns:
+        first, second = rows[row].pad(column, side), rows[row].pad(column + 1, side)
+        box(top, METAL1, first.left, first.bottom, second.right, second.top)
+    for node, x, row, side in outward:
+        y = rows[row].pad_y(side)
+        cut(top, VIA1, x, y)
+        end = -BAR_PITCH / 2 if side == 0 else ring_top + BAR_PITCH / 2
+        wire(top, METAL2, x, y, x, end, RES_WIRE)
+        label(top, METAL2, node, x, end)
 
     # stubs on Metal1 through every track of their net, tracks on Metal2
     feet = {}
-    for node, ends in nets.items():
-        for channel, row, column, side in ends:
-            pad = pads[1] if side == (row == 0) else pads[0]
-            x, ys = stub_x(row, column), track_ys(channel, node)
-            y_pad = rows_y[row] + pad.center().y
+    for node, points in ends.items():
+        for channel, x, row, side in points:
+            y_pad, ys = rows[row].pad_y(side), track_ys(channel, node)
             wire(top, METAL1, x, y_pad, x, max(ys, key=lambda y: abs(y - y_pad)), RES_WIRE)
             for y in ys:
                 cut(top, VIA1, x, y)
             feet[node] = (x, y_pad, ys)
-        for channel in sorted({end[0] for end in ends}):
-            xs = [stub_x(row, column) for one, row, column, _ in ends if one == channel]
-            for y in track_ys(channel, node):
-                wire(top, METAL2, bars[node] if node in bars else min(xs), y, max(xs), y, RES_WIRE)
-                if node in bars:
+        for channel in sorted({point[0] for point in points}):
+            left, right = reach(node, [x for one, x, _, _ in points if one == channel])
+            ys = track_ys(channel, node)
+            for y in ys:
+                wire(top, METAL2, left, y, right, y, RES_WIRE)
+                if node in bars and node != crossing:
                     cut(top, VIA1, bars[node], y)
+            if node in tap_ports and node not in bars:
+                label(top, METAL2, node, left if left in exits else right, ys[0])
 
     # port bars and labels
     for port, x in bars.items():
-        ys = [y for channel in range(3) if (channel, port) in tracks for y in track_ys(channel, port)]
-        wire(top, METAL1, x, min(ys) - 0.5, x, max(ys) + 0.5, RES_WIRE)
-        label(top, METAL1, port, x, ys[0])
+        ys = [y for channel in range(outer + 1) if (channel, port) in tracks for y in track_ys(channel, port)]
+        if port == crossing:
+            wire(top, METAL2, x, min(ys), x, max(ys), CROSSING, RES_WIRE / 2)
+            label(top, METAL2, port, x, (min(ys) + max(ys)) / 2)
+        else:
+            wire(top, METAL1, x, min(ys) - 0.5, x, max(ys) + 0.5, RES_WIRE)
+            label(top, METAL1, port, x, ys[0])
     label(top, METAL1, "VSS", ring_left + RES_RING / 2, ring_top / 2)
 
     size = top.dbbox()
-    print(f"res_array: {sum(units.values())} units in {len(strings)} strings, {module.DUMMIES} dummies")
-    print(f"    2 rows of {max(map(len, rows))}, {size.width():.2f} by {size.height():.2f} um")
+    print(f"res_array: {sum(units.values())} units in {len(strings)} strings, {module.DUMMIES} dummies, "
+          f"{taps} taps in {segment}, {module.TAP_DUMMIES} dummies")
+    print(f"    unit rows of {len(unit_rows[0])} and {len(unit_rows[1])}, tap rows of {len(tap_row)} "
+          f"above and below, {size.width():.2f} by {size.height():.2f} um")
 
     # return resistances, from the foot's pad to the port label
     ohms = kit_ohms()
     print(f"    returns (Metal1 {ohms[METAL1]} and Metal2 {ohms[METAL2]} Ohm/sq, Via1 {ohms[VIA1]} Ohm)")
     for port in returns:
-        if len(nets[port]) != 1:
+        if len(ends[port]) != 1:
             raise SystemExit(f"res_array: {port} is not the foot of one string")
         x, y_pad, ys = feet[port]
         foot = Network(ohms)

@@ -26,6 +26,11 @@ DECKS            = os.path.join(ROOT, "model", "decks")
 TOP              = os.path.join(ROOT, "cells", "amber_ref.sp")
 CIRCUIT_SWEEPS   = ("model_circuit_hot.txt", "model_circuit_cold.txt")
 NOISE_LINE       = "wrdata model_noise.txt onoise_spectrum"
+NOISE_LINES      = ("noise v(vref) vsup dec 1 1k 1k 1", "setplot noise1", NOISE_LINE)
+CODE_LINE        = ".param trim_code = 64"
+SWEEPS_START     = "* sweeps from 25 C"
+END_CODES        = (0, 127)
+MIDDLE_CODE      = 64
 AMPLIFIER_SEEDS  = range(1, mismatch.AMPLIFIER_COPIES + 1)
 NGSPICE_FAILURES = re.compile(r"error|aborted|interrupted|without convergence|no convergence|"
                               r"timestep too small|is not available|no such vector", re.IGNORECASE)
@@ -57,11 +62,29 @@ def run(folder, name, text):
         raise BenchError(f"{name}: {reason} (see {log})")
 
 
-def with_header(deck_text, includes):
-    """The deck's title line, then the includes, then the rest."""
+def with_header(deck_text, includes, sparse=True):
+    """The deck's title line, then the includes, then the rest.
+
+    A model deck runs on Sparse unless it asks for the header's solver.
+    ngspice runs no noise analysis under KLU, and under KLU the operating
+    points of the blocks and the whole circuit failed at hbt_bcs_res_wcs.
+    """
     title, _, rest = deck_text.partition("\n")
-    lines = [title] + [f".include {path}" for path in includes]
+    lines = [title] + [f".include {path}" for path in includes] + ([".option sparse"] if sparse else [])
     return "\n".join(lines) + "\n" + rest
+
+
+def run_klu_first(folder, name, deck_text, includes):
+    """A deck without noise, under KLU and, where KLU finds no operating point, under Sparse.
+
+    On the extracted res_array and the trim tree an iteration under KLU took a
+    seventh of the time, for the same solution.
+    """
+    try:
+        run(folder, name, with_header(deck_text, includes, sparse=False))
+    except BenchError as error:
+        print(f"bench.py: {name} failed under KLU, run again under Sparse: {error}", file=sys.stderr)
+        run(folder, name, with_header(deck_text, includes))
 
 
 def committed(name):
@@ -81,18 +104,40 @@ def prepare(folder):
 # steps
 # -----------------------------------------------------------------------------
 
-def circuit_vref(folder):
+def circuit_vref(folder, names=CIRCUIT_SWEEPS):
     tables = [read_table(os.path.join(folder, name), ("temp-sweep",), columns=("v(vref)",))
-              for name in CIRCUIT_SWEEPS]
+              for name in names]
     data = join(tables)
     return data[:, 0], data[:, tables[0].names.index("v(vref)")]
 
 
 def circuit_deck(groups):
+    """model_circuit's noise point alone, with each device's share.
+
+    The sweeps run in a deck of their own (code_deck), so that only the noise
+    point keeps Sparse.
+    """
     text = committed("model_circuit")
-    if text.count(NOISE_LINE) != 1:
-        raise BenchError("model_circuit.sp has no noise line to extend")
+    if text.count(NOISE_LINE) != 1 or text.count(SWEEPS_START) != 1:
+        raise BenchError("model_circuit.sp has no noise line to extend or no sweeps to cut")
+    start, end = text.index(SWEEPS_START), text.index(".endc")
+    text = text[:start] + text[end:]
     return text.replace(NOISE_LINE, "\n".join(noise.wrdata_lines(groups)))
+
+
+def code_deck(code):
+    """model_circuit at a trim code, its sweeps only."""
+    text = committed("model_circuit")
+    for line in (CODE_LINE,) + NOISE_LINES:
+        if text.count(line) != 1:
+            raise BenchError(f"model_circuit.sp has no line '{line}'")
+    for line in NOISE_LINES:
+        text = text.replace(line + "\n", "")
+    text = text.replace(CODE_LINE, f".param trim_code = {code}")
+    if code != MIDDLE_CODE:
+        for name in CIRCUIT_SWEEPS:
+            text = text.replace(name, name.replace("circuit", f"circuit_{code}"))
+    return text
 
 
 def print_figures(figures):
@@ -120,17 +165,26 @@ def main():
         fitted = fit_all(os.path.join(folder, "model_devices.txt"))
 
         # blocks, then the model's VREF(T)
-        run(folder, "model_blocks", with_header(committed("model_blocks"), [header, netlist]))
+        run_klu_first(folder, "model_blocks", committed("model_blocks"), [header, netlist])
         blocks = read_blocks([os.path.join(folder, name) for name in BLOCK_SWEEPS])
         model = solve(fitted, blocks, nominal_draws())
 
         # the whole circuit on transistors
         run(folder, "model_circuit", with_header(circuit_deck(groups), [header, netlist, TOP]))
+        run_klu_first(folder, "model_circuit_sweeps", code_deck(MIDDLE_CODE), [header, netlist, TOP])
         temp, vref = circuit_vref(folder)
         if np.max(np.abs(temp - blocks.temp_c)) > 1e-6:
             raise BenchError("circuit and block sweeps have different temperatures")
 
         error_v = model["vref"][0] - vref
+
+        # the same at the end codes, where the knob is largest
+        errors_at = {}
+        for code in END_CODES:
+            run_klu_first(folder, f"model_circuit_{code}", code_deck(code), [header, netlist, TOP])
+            names = [name.replace("circuit", f"circuit_{code}") for name in CIRCUIT_SWEEPS]
+            _, vref_code = circuit_vref(folder, names)
+            errors_at[code] = solve(fitted, blocks, nominal_draws(), code)["vref"][0] - vref_code
 
         def at(values, point=budget.ROOM_C):
             return float(budget.at_temperature(blocks.temp_c, values, point)[0])
@@ -141,6 +195,8 @@ def main():
         figures = {
             "err_mv":            float(np.max(np.abs(error_v)) * 1e3),
             "err_27_mv":         abs(at(error_v)) * 1e3,
+            **{f"err_code{code}_mv": float(np.max(np.abs(error))) * 1e3
+               for code, error in errors_at.items()},
             "vref27_mv":         at(model["vref"]) * 1e3,
             "drift_ppm":         float(box_drift_ppm(blocks.temp_c, model["vref"])[0]),
             "drift_ckt_ppm":     float(box_drift_ppm(blocks.temp_c, vref)[0]),
@@ -148,6 +204,9 @@ def main():
             "fit_qy_uv":         fitted.residual_v["qy"] * 1e6,
             "fit_qz_uv":         fitted.residual_v["qz"] * 1e6,
             "fit_bjt2_uv":       fitted.residual_v["bjt2"] * 1e6,
+            "fit_tap_ohm":       fitted.tap_r27_ohm,
+            "fit_tap_tc1_ppm":   fitted.tap_tc1 * 1e6,
+            "fit_unit_tc1_ppm":  fitted.tc1 * 1e6,
             "heating_qy_mk":     at(model["heating_k"], temp_c) * 1e3,
             "ratio_k_err_ppm":   worst_ppm(blocks.k, model["k"][0]),
             "divider_err_ppm":   worst_ppm(blocks.divider, model["divider"][0]),
@@ -170,7 +229,8 @@ def main():
         # noise at 1 kHz, model sources beside the transistors' groups
         total, shares = noise.grouped(os.path.join(folder, noise.TABLE), groups)
         unit_ohm = eq.resistance_ohm(fitted.r27_ohm, fitted.tc1, fitted.tc2, temp_c)
-        sources = noise.model_sources(temp_c, unit_ohm, at(model["unit_current"], temp_c),
+        tap_ohm = eq.resistance_ohm(fitted.tap_r27_ohm, fitted.tap_tc1, fitted.tap_tc2, temp_c)
+        sources = noise.model_sources(temp_c, unit_ohm, tap_ohm, at(model["unit_current"], temp_c),
                                       at(model["i2"], temp_c), at(model["vref"], temp_c),
                                       at(model["k"], temp_c), at(model["divider"], temp_c))
         figures["noise_ckt_nv"] = total * 1e9
@@ -200,10 +260,12 @@ def main():
             "sigma_offset_gm_uv":     spreads.offset_gm_v * 1e6,
             "sigma_mirror_ptat_pct":  spreads.ratio_ptat * 100,
             "sigma_mirror_i2_pct":    spreads.ratio_i2 * 100,
+            "sigma_tap_r_pct":        spreads.tap_resistor * 100,
         })
         figures.update(budget.budget_figures(fitted, blocks, spreads))
         mc, room_draws, drift_draws = budget.yield_figures(fitted, blocks, spreads)
         figures.update(mc)
+        figures.update(budget.trim_figures(fitted, blocks, spreads))
         np.savetxt(os.path.join(folder, "model_draws.txt"),
                    np.column_stack([room_draws, drift_draws]),
                    header="vref27_v drift_ppm", comments="")

@@ -31,10 +31,12 @@ PTAT_RATIO    = 24         # mirror units to QY for each unit to QZ
 I2_RATIO      = 0.1        # gm_ref mirror
 RPTAT_UNITS   = 5
 R5_UNITS      = 22
-R3_UNITS      = 16
-R4_UNITS      = 24
+R3_UNITS      = 14         # fixed part, the segment adds 128 - code taps
+R4_UNITS      = 22         # fixed part, the segment adds code taps
 R1_UNITS      = 24
 R2_UNITS      = 16
+TAP_COUNT     = 128        # fine segment between R3 and R4
+MIDDLE_CODE   = 64         # k = 1.5 with taps of 1/32 unit
 
 
 class Device(NamedTuple):
@@ -142,6 +144,24 @@ def ptat_current_a(delta_vbe_v, offset_v, rptat_ohm):
 def i2_a(vref, offset_gm_v, r5_ohm, ratio):
     """gm_ref forces VREF + offset across R5, mirrored into C2."""
     return (vref + offset_gm_v) / r5_ohm * ratio
+
+
+def segment_split(code):
+    """Taps of the fine segment on the R3 and R4 sides of tap T<code>."""
+    code = np.asarray(code)
+    return TAP_COUNT - code, code
+
+
+def string_ratio(code, tap_per_unit):
+    """k = R4/R3 at a code, for taps of tap_per_unit units."""
+    r3_taps, r4_taps = segment_split(code)
+    return (R4_UNITS + r4_taps * tap_per_unit) / (R3_UNITS + r3_taps * tap_per_unit)
+
+
+def ratio_code(k, tap_per_unit):
+    """The code, not rounded, that gives k; string_ratio inverted."""
+    return ((k * (R3_UNITS + TAP_COUNT * tap_per_unit) - R4_UNITS)
+            / ((1 + k) * tap_per_unit))
 
 
 def a2_weight(k, divider):

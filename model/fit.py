@@ -28,6 +28,7 @@ LEVELS_A = {
 }
 PREFIX = {"qy": "y", "qz": "z", "bjt2": "t"}
 RESISTOR_VOLTS = 0.1
+TAP_VOLTS      = 5e-3      # the same field as the unit's 0.1 V
 LEAK_FIT_FROM_C = 60.0     # gmin current hides the junction below this
 
 # fit quality the model stands on
@@ -45,9 +46,12 @@ class Fitted(NamedTuple):
     rth_k_per_w: float
     leak_27_a: float
     leak_ea_ev: float
-    r27_ohm: float
+    r27_ohm: float         # unit rppd
     tc1: float
     tc2: float
+    tap_r27_ohm: float     # tap rppd of the fine segment
+    tap_tc1: float
+    tap_tc2: float
     residual_v: dict       # role -> worst |fit - sweep| in V
 
 
@@ -60,7 +64,7 @@ def device_columns():
     names += [f"v(dh{k})" for k in range(1, 6)]
     for k in range(1, 6):
         names += [f"v(bt{k})", f"i(et{k})", f"i(vst{k})"]
-    return names + ["i(vra)"]
+    return names + ["i(vra)", "i(vta)"]
 
 
 def read_sweep(path, columns):
@@ -155,15 +159,15 @@ def fit_leakage(table):
     return float(np.exp(intercept)), float(slope * eq.BOLTZMANN_EV_PER_K)
 
 
-def fit_resistor(table):
+def fit_resistor(table, column, volts):
     temp_c = table.scale
-    resistance = RESISTOR_VOLTS / np.abs(table.real("i(vra)"))
+    resistance = volts / np.abs(table.real(column))
     delta = temp_c - 27.0
     design = np.column_stack([np.ones_like(delta), delta, delta ** 2])
     (r27, slope, curve), *_ = np.linalg.lstsq(design, resistance, rcond=None)
     worst = np.max(np.abs(design @ [r27, slope, curve] - resistance)) / r27
     if worst > MAX_R_RESIDUAL:
-        raise FitError(f"rppd fit leaves {worst:.2g} of R")
+        raise FitError(f"rppd fit of {column} leaves {worst:.2g} of R")
     return float(r27), float(slope / r27), float(curve / r27)
 
 
@@ -178,5 +182,6 @@ def fit_all(path):
         beta[role] = fit_beta(temp_k, ic, ie)
     rth = fit_heating(devices["qy"], beta["qy"], table)
     leak_27, leak_ea = fit_leakage(table)
-    r27, tc1, tc2 = fit_resistor(table)
-    return Fitted(devices, beta, rth, leak_27, leak_ea, r27, tc1, tc2, residual)
+    unit = fit_resistor(table, "i(vra)", RESISTOR_VOLTS)
+    tap = fit_resistor(table, "i(vta)", TAP_VOLTS)
+    return Fitted(devices, beta, rth, leak_27, leak_ea, *unit, *tap, residual)

@@ -21,6 +21,9 @@ E1_V          = 0.74
 B2_V          = 0.555
 VREF_V        = 0.40
 UNIT_LENGTH_M = 48.4e-6
+TAP_DEVICE    = "rppd w=2u l=2.75u b=0"
+TAP_VOLTS     = 5e-3
+SEGMENT_UNITS = 2          # half of the fine segment, at the middle code
 WALK_START_C  = 25.0
 WALK_STEP_C   = 5.0
 
@@ -37,6 +40,7 @@ class Spreads(NamedTuple):
     offset_gm_v: float
     ratio_ptat: float        # relative, 24:1 mirror
     ratio_i2: float          # relative, 10:1 mirror
+    tap_resistor: float      # relative, one tap of the fine segment
 
 
 def mismatch_header(header, seed):
@@ -61,16 +65,18 @@ def rppd(name, plus, minus, units):
 
 
 def device_deck():
-    """npn13G2 and rppd copies that each draw their own mismatch."""
-    lines = ["model_mismatch_devices: spreads of npn13G2 and rppd units",
+    """npn13G2, rppd unit and tap copies that each draw their own mismatch."""
+    lines = ["model_mismatch_devices: spreads of npn13G2, rppd units and taps",
              "VSTEP step 0 0", ""]
     vectors = []
     for k in range(1, DEVICE_COPIES + 1):
         lines += [f"iq{k} 0 q{k} {QY_CURRENT_A}",
                   f"xqd{k} q{k} q{k} 0 0 npn13G2 Nx=1 selft=0",
                   f"vr{k} r{k} 0 0.1",
-                  rppd(f"xru{k}", f"r{k}", "0", 1)]
-        vectors += [f"v(q{k})", f"i(vr{k})"]
+                  rppd(f"xru{k}", f"r{k}", "0", 1),
+                  f"vt{k} t{k} 0 {TAP_VOLTS}",
+                  f"xtu{k} t{k} 0 0 {TAP_DEVICE}"]
+        vectors += [f"v(q{k})", f"i(vr{k})", f"i(vt{k})"]
     return finish(lines, vectors, DEVICE_TABLE)
 
 
@@ -97,8 +103,8 @@ def amplifier_deck(temp_c):
     lines += [f"xqz{j} bz bz ez 0 npn13G2 Nx=1" for j in range(1, eq.QZ_COUNT + 1)]
     lines += [rppd("xrp", "ez", "0", eq.RPTAT_UNITS),
               "xsum e1ref x vbg pg enh enb vdd 0 amp_sum",
-              rppd("xr3", "b2ref", "x", eq.R3_UNITS),
-              rppd("xr4", "x", "vbg", eq.R4_UNITS),
+              rppd("xr3", "b2ref", "x", eq.R3_UNITS + SEGMENT_UNITS),
+              rppd("xr4", "x", "vbg", eq.R4_UNITS + SEGMENT_UNITS),
               rppd("xr12", "vbg", "0", eq.R1_UNITS + eq.R2_UNITS),
               "xgm  vin rtm g g c2m pg enh enb vdd 0 gm_ref",
               "vit  rtm rt  0",
@@ -135,6 +141,7 @@ def spreads(device_path, amplifier_paths):
 
     vbe = columns("v(q{})", DEVICE_COPIES)
     unit = 0.1 / np.abs(columns("i(vr{})", DEVICE_COPIES))
+    tap = TAP_VOLTS / np.abs(columns("i(vt{})", DEVICE_COPIES))
     n_vt = eq.emission_coefficient(1.018, eq.NOMINAL_K) * eq.thermal_voltage_v(eq.NOMINAL_K)
 
     names = ("v(e1)", "v(bz)", "i(viy)", "i(viz)", "v(x)", "v(rt)", "i(vit)", "i(vc)")
@@ -155,4 +162,5 @@ def spreads(device_path, amplifier_paths):
                    offset_sum_v=float(np.std(x - E1_V, ddof=1)),
                    offset_gm_v=float(np.std(rt - VREF_V, ddof=1)),
                    ratio_ptat=relative(iy / iz),
-                   ratio_i2=relative(i2 / it))
+                   ratio_i2=relative(i2 / it),
+                   tap_resistor=relative(tap))

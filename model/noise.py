@@ -27,12 +27,18 @@ BLOCK_GROUPS = {
     "xsum":  "amp_sum",
     "xvbe2": "amp_vbe2",
     "xgm":   "gm_ref",
+    "xtrim": "trim_tree",
 }
 # res_array's strings by the ports at their two ends
-STRING_PORTS = {frozenset(("ez", "vsspt")): "rptat", frozenset(("b2", "x")): "r3",
-                frozenset(("x", "vbg")): "r4", frozenset(("vbg", "vref")): "r1",
+# R3's last unit and the segment's top tap share the inner node T128, so the
+# string from B2 to T127 is R3 with one tap, and every other tap is a string
+# of its own between two tap ports.
+TOP_TAP = f"t{eq.TAP_COUNT - 1}"
+STRING_PORTS = {frozenset(("ez", "vsspt")): "rptat", frozenset(("b2", TOP_TAP)): "r3",
+                frozenset(("t0", "vbg")): "r4", frozenset(("vbg", "vref")): "r1",
                 frozenset(("vref", "vssr2")): "r2", frozenset(("rt", "vssr5")): "r5",
                 frozenset(("vss",)): "dummies"}
+TAP_PORT = re.compile(r"t\d+$")
 HBT_ROLES = {("e1", "e1", "vssqy"): "qy", ("bz", "bz", "ez"): "qz", ("c2", "b2", "vssq2"): "bjt2"}
 
 
@@ -87,12 +93,20 @@ def resistor_strings(instances, ports):
         ends.setdefault(root(instance), set()).update(node for node in nodes[:2] if node in ports)
     strings = {}
     for instance, _, _ in instances:
-        name = STRING_PORTS.get(frozenset(ends[root(instance)]))
+        name = string_name(ends[root(instance)])
         if name is None:
             raise TableError(f"res_array.{instance}: its string runs between "
                              f"{', '.join(sorted(ends[root(instance)])) or 'no ports'}")
         strings[instance] = name
     return strings
+
+
+def string_name(ends):
+    name = STRING_PORTS.get(frozenset(ends))
+    if name is None and len(ends) == 2 and all(TAP_PORT.match(end) for end in ends):
+        low, high = sorted(int(end[1:]) for end in ends)
+        name = "taps" if high == low + 1 else None
+    return name
 
 
 def device_vectors(netlist, top):
@@ -103,6 +117,10 @@ def device_vectors(netlist, top):
         raise TableError("no amber_ref subcircuit to group noise by")
     groups = {}
     for block, _, cell in cells["amber_ref"]:
+        if cell in INNER:
+            for prefix, inner in INNER[cell]:
+                groups.setdefault("top", []).append(f"onoise_{prefix}.xdut.{block}.{inner}")
+            continue
         if cell not in cells:
             raise TableError(f"no subcircuit {cell} for noise grouping")
         strings = resistor_strings(cells[cell], ports[cell]) if block == "xres" else {}
@@ -155,8 +173,11 @@ def shot_v(current_a, n_vt):
     return n_vt * np.sqrt(2 * eq.CHARGE_C / current_a)
 
 
-def model_sources(temp_c, unit_ohm, unit_current_a, i2_a, vref, k, divider):
-    """Resistor and HBT shot noise referred to VREF, in V/rtHz."""
+def model_sources(temp_c, unit_ohm, tap_ohm, unit_current_a, i2_a, vref, k, divider):
+    """Resistor and HBT shot noise referred to VREF, in V/rtHz, at the middle code.
+
+    r3 and r4 hold their halves of the fine segment.
+    """
     temp_k = float(eq.kelvin(temp_c))
     vt = eq.thermal_voltage_v(temp_k)
     n_vt = eq.emission_coefficient(1.018, temp_k) * vt
@@ -164,13 +185,14 @@ def model_sources(temp_c, unit_ohm, unit_current_a, i2_a, vref, k, divider):
     delta_vbe = unit_current_a * rptat
     r1, r2 = eq.R1_UNITS * unit_ohm, eq.R2_UNITS * unit_ohm
     a2 = abs(eq.a2_weight(k, divider))
+    r3_taps, r4_taps = eq.segment_split(eq.MIDDLE_CODE)
 
     # the PTAT loop gives QY's noise a gain of 1 + VT/dVBE, QZ's and RPTAT's VT/dVBE
     loop = vt / delta_vbe
     return {
         "r1_r2":  thermal_v(r1 * r2 / (r1 + r2), temp_k),
-        "r3":     thermal_v(eq.R3_UNITS * unit_ohm, temp_k) * k * divider,
-        "r4":     thermal_v(eq.R4_UNITS * unit_ohm, temp_k) * divider,
+        "r3":     thermal_v(eq.R3_UNITS * unit_ohm + r3_taps * tap_ohm, temp_k) * k * divider,
+        "r4":     thermal_v(eq.R4_UNITS * unit_ohm + r4_taps * tap_ohm, temp_k) * divider,
         "r5":     thermal_v(eq.R5_UNITS * unit_ohm, temp_k) * a2 * vt / vref,
         "rptat":  thermal_v(rptat, temp_k) * loop,
         "qy":     shot_v(eq.PTAT_RATIO * unit_current_a, n_vt) * (1 + loop),

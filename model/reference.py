@@ -47,6 +47,7 @@ class Draws(NamedTuple):
     unit_r4: np.ndarray
     unit_r5: np.ndarray
     unit_rptat: np.ndarray
+    unit_tap: np.ndarray          # taps of the fine segment, T128 to T0
     offset_ptat_v: np.ndarray
     offset_sum_v: np.ndarray
     offset_gm_v: np.ndarray
@@ -61,7 +62,7 @@ def nominal_draws(count=1):
     zeros = np.zeros(count)
     return Draws(ones(eq.QY_COUNT), ones(eq.QZ_COUNT), ones(eq.BJT2_COUNT),
                  ones(eq.R1_UNITS), ones(eq.R2_UNITS), ones(eq.R3_UNITS), ones(eq.R4_UNITS),
-                 ones(eq.R5_UNITS), ones(eq.RPTAT_UNITS),
+                 ones(eq.R5_UNITS), ones(eq.RPTAT_UNITS), ones(eq.TAP_COUNT),
                  zeros, zeros, zeros, zeros, zeros)
 
 
@@ -104,11 +105,32 @@ def unit_scale(factors, units):
     return np.sum(factors, axis=1, keepdims=True) / units
 
 
-def solve(fitted, blocks, draws):
-    """VREF and its parts, one row a draw and one column a temperature."""
+def string_ohm(draws, code, unit_ohm, tap_ohm):
+    """R3 and R4 of each draw at its code, the taps counted from T0 up.
+
+    Tap j joins T(j+1) to Tj, so R4 holds taps 0 to code - 1 and R3 the rest.
+    """
+    count = draws.unit_tap.shape[0]
+    code = np.broadcast_to(np.asarray(code, dtype=int), (count,))
+    if np.any(code < 0) or np.any(code > eq.TAP_COUNT - 1):
+        raise ModelError(f"trim code outside 0 to {eq.TAP_COUNT - 1}")
+    below = np.concatenate([np.zeros((count, 1)), np.cumsum(draws.unit_tap, axis=1)], axis=1)
+    r4_taps = below[np.arange(count), code][:, np.newaxis]
+    r3_taps = below[:, -1:] - r4_taps
+    r3 = np.sum(draws.unit_r3, axis=1, keepdims=True) * unit_ohm + r3_taps * tap_ohm
+    r4 = np.sum(draws.unit_r4, axis=1, keepdims=True) * unit_ohm + r4_taps * tap_ohm
+    return r3, r4
+
+
+def solve(fitted, blocks, draws, code=eq.MIDDLE_CODE):
+    """VREF and its parts, one row a draw and one column a temperature.
+
+    code is the trim code, one for every draw or one a draw.
+    """
     temp_c = blocks.temp_c[np.newaxis, :]
     temp_k = eq.kelvin(temp_c)
     unit_ohm = eq.resistance_ohm(fitted.r27_ohm, fitted.tc1, fitted.tc2, temp_c)
+    tap_ohm = eq.resistance_ohm(fitted.tap_r27_ohm, fitted.tap_tc1, fitted.tap_tc2, temp_c)
     qy, qz, bjt2 = (fitted.devices[role] for role in ("qy", "qz", "bjt2"))
 
     area_qy = np.sum(draws.area_qy, axis=1, keepdims=True)
@@ -116,8 +138,8 @@ def solve(fitted, blocks, draws):
     area_bjt2 = np.sum(draws.area_bjt2, axis=1, keepdims=True)
     rptat = eq.RPTAT_UNITS * unit_ohm * unit_scale(draws.unit_rptat, eq.RPTAT_UNITS)
     r5 = eq.R5_UNITS * unit_ohm * unit_scale(draws.unit_r5, eq.R5_UNITS)
-    k = (eq.R4_UNITS * unit_scale(draws.unit_r4, eq.R4_UNITS)
-         / (eq.R3_UNITS * unit_scale(draws.unit_r3, eq.R3_UNITS)))
+    r3, r4 = string_ohm(draws, code, unit_ohm, tap_ohm)
+    k = r4 / r3
     r1 = eq.R1_UNITS * unit_scale(draws.unit_r1, eq.R1_UNITS)
     r2 = eq.R2_UNITS * unit_scale(draws.unit_r2, eq.R2_UNITS)
     divider = r2 / (r1 + r2)
@@ -162,7 +184,7 @@ def solve(fitted, blocks, draws):
     else:
         raise ModelError("VREF loop did not converge")
 
-    # the ratios hold over temperature, given one column a temperature like the rest
+    # the divider holds over temperature, given one column a temperature like the rest
     ratios = {"a2": eq.a2_weight(k, divider), "k": k, "divider": divider}
     return {"vref": vref, "vbe1": vbe1, "vbe2": vbe2, "unit_current": unit, "i2": i2,
             "heating_k": rise,

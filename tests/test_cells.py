@@ -8,9 +8,10 @@ from pathlib import Path
 
 import pytest
 
-ROOT  = Path(__file__).resolve().parents[1]
-CELLS = ROOT / "cells"
-LEAVES = ["en_buf", "startup", "ptat_core", "amp_sum", "amp_vbe2", "gm_ref", "hbt_array", "res_array"]
+ROOT      = Path(__file__).resolve().parents[1]
+CELLS     = ROOT / "cells"
+TAP_UNITS = 1 / 32    # one tap of the trim segment, its design value in units
+LEAVES    = ["en_buf", "startup", "ptat_core", "amp_sum", "amp_vbe2", "gm_ref", "trim_tree", "hbt_array", "res_array"]
 
 
 def generator():
@@ -20,21 +21,64 @@ def generator():
     return module
 
 
-def elements(path):
+def statements(path):
+    """Lines of a netlist with their + continuations joined."""
+    joined = []
     for line in path.read_text().splitlines():
         line = line.split(";")[0].strip()
-        if line and not line.startswith("*") and not line.startswith("."):
-            yield line
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        elif line and not line.startswith("*"):
+            joined.append(line)
+    return joined
+
+
+def elements(path):
+    return [line for line in statements(path) if not line.startswith(".")]
 
 
 def test_res_array_is_current():
     assert (CELLS / "res_array.sp").read_text() == "\n".join(generator().lines())
 
 
+def test_trim_tree_is_current():
+    spec = importlib.util.spec_from_file_location("gen_trim_tree", CELLS / "gen_trim_tree.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    assert (CELLS / "trim_tree.sp").read_text() == "\n".join(module.lines())
+
+
+def selected_tap(code):
+    """Follow the switches of trim_tree.sp that are on for code, from X to a tap."""
+    levels = {f"SEL{bit}": (code >> bit) & 1 for bit in range(7)}
+    levels.update({f"SELB{bit}": 1 - ((code >> bit) & 1) for bit in range(7)})
+    edges = {}
+    for line in elements(CELLS / "trim_tree.sp"):
+        name, drain, gate, source = line.split()[:4]
+        if name.upper().startswith("XS") and levels[gate]:
+            edges.setdefault(source, []).append(drain)
+    node, path = "X", 0
+    while not node.startswith("T"):
+        assert len(edges.get(node, [])) == 1, (code, node)
+        node, path = edges[node][0], path + 1
+    return int(node[1:]), path
+
+
+@pytest.mark.parametrize("code", range(128))
+def test_code_selects_its_tap_through_seven_switches(code):
+    assert selected_tap(code) == (code, 7)
+
+
 def test_ratios_of_res_array():
-    counts = {name: units for name, _, _, units, _ in generator().STRINGS}
-    assert counts["R4"] * counts["R2"] == counts["R1"] * counts["R3"]
-    assert (counts["R4"], counts["R3"]) == (24, 16)
+    # at the middle code, each side of the tap segment adds 2 units
+    module = generator()
+    counts = {name: units for name, _, _, units, _ in module.STRINGS}
+    ends = {name: (start, end) for name, start, end, _, _ in module.STRINGS}
+    _, top, bottom, taps, _ = module.SEGMENT
+    assert ends["R3"][1] == top and ends["R4"][0] == bottom
+    r3, r4 = counts["R3"] + taps // 2 * TAP_UNITS, counts["R4"] + taps // 2 * TAP_UNITS
+    assert r4 * counts["R2"] == counts["R1"] * r3
+    assert (r4, r3) == (24, 16)
 
 
 @pytest.mark.parametrize("cell", LEAVES + ["amber_ref"])
@@ -56,18 +100,21 @@ def test_top_level_holds_instances_and_wire_loads_only():
             assert name.startswith("CW"), line
         elif name.startswith("R"):
             assert name.startswith("RW") and line.split()[2] == "VSS", line
+        elif "cap_cmim" in line.split():
+            assert name == "XCFF" and line.split()[1:3] == ["VBG", "X"], line
         else:
             assert name.startswith("X") and line.split()[-1] in LEAVES, line
 
 
 def ports(cell):
-    text = (CELLS / f"{cell}.sp").read_text()
-    return re.search(rf"^\.subckt\s+{cell}\s+(.*)$", text, flags=re.MULTILINE).group(1).split()
+    line = next(line for line in statements(CELLS / f"{cell}.sp") if line.split()[:2] == [".subckt", cell])
+    return line.split()[2:]
 
 
 def test_array_ports():
     assert ports("hbt_array") == ["E1", "BZ", "EZ", "C2", "B2", "VSSQY", "VSSQ2", "VSS"]
-    assert ports("res_array") == ["EZ", "B2", "X", "VBG", "VREF", "RT", "VSSPT", "VSSR2", "VSSR5", "VSS"]
+    taps = [f"T{code}" for code in range(128)]
+    assert ports("res_array") == ["EZ", "B2", "VBG", "VREF", "RT", "VSSPT", "VSSR2", "VSSR5", "VSS"] + taps
     assert generator().PORTS == ports("res_array")
 
 

@@ -4,6 +4,7 @@
 
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -667,6 +668,8 @@ def test_op_ngspice_bench_control(tmp_path, kind, bottom, passes):
     assert deck.count(".include cells/amber_ref.sp") == 1
     deck = deck.replace(".include cells/amber_ref.sp",
                         f".param vdd=3.3 bottom={bottom:g}\n.include {CASES / 'amber_ref_divider.sp'}")
+    # the divider has none of the core's inner nets that the nodesets name
+    deck = re.sub(r"^\.nodeset.*\n(\+.*\n)*", "", deck, flags=re.MULTILINE)
     (tmp_path / "bench.sp").write_text(deck)
     simulation = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=tmp_path,
                                 capture_output=True, text=True, timeout=120)

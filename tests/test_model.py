@@ -13,7 +13,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import budget, derive, fit, mismatch, noise, reference  # noqa: E402
+from model import budget, derive, fit, mismatch, noise, reference, trim  # noqa: E402
 from model import equations as eq                                   # noqa: E402
 from model.wrdata import TableError                                 # noqa: E402
 
@@ -27,6 +27,7 @@ BETA = 500.0
 RTH = 7600.0
 LEAK_27, LEAK_EA = 1e-14, 0.91
 R27, TC1, TC2 = 12500.0, 170e-6, 0.4e-6
+TAP_R27, TAP_TC1, TAP_TC2 = 390.6, 120e-6, 0.5e-6
 
 
 # ---------------------------------------------------------------------------
@@ -65,8 +66,9 @@ def device_table(path):
         ic = level - leak
         names += [f"v(bt{k})", f"i(et{k})", f"i(vst{k})"]
         columns += [eq.vbe_v(BJT2, ic, ic * (1 + 1 / BETA), temp_k), -ic / BETA, leak]
-    names.append("i(vra)")
-    columns.append(-fit.RESISTOR_VOLTS / eq.resistance_ohm(R27, TC1, TC2, TEMPS))
+    names += ["i(vra)", "i(vta)"]
+    columns += [-fit.RESISTOR_VOLTS / eq.resistance_ohm(R27, TC1, TC2, TEMPS),
+                -fit.TAP_VOLTS / eq.resistance_ohm(TAP_R27, TAP_TC1, TAP_TC2, TEMPS)]
     return write(path, names, columns)
 
 
@@ -78,11 +80,13 @@ def block_tables(folder):
         if name.endswith("cold.txt"):
             temp = temp[::-1]
         unit = eq.resistance_ohm(R27, TC1, TC2, temp)
+        tap = eq.resistance_ohm(TAP_R27, TAP_TC1, TAP_TC2, temp)
+        k = (22 * unit + 64 * tap) / (14 * unit + 64 * tap)
         iz = np.full_like(temp, 1.75e-6)
         e1 = np.full_like(temp, 0.74)
         b2 = np.full_like(temp, 0.55)
         x = e1
-        vbg = x + 1.5 * (x - b2)
+        vbg = x + k * (x - b2)
         vref = 0.4 * vbg
         it = vref / (22 * unit)
         columns = [temp, e1, e1, iz * 5 * unit, 24 * iz, iz, x, vbg, vref, b2, vref, it, 0.1 * it]
@@ -111,14 +115,19 @@ def test_fit_recovers_the_device_parameters(fitted):
     assert fitted.leak_ea_ev == pytest.approx(LEAK_EA, rel=0.01)
     assert fitted.tc1 == pytest.approx(TC1, rel=1e-3)
     assert fitted.tc2 == pytest.approx(TC2, rel=1e-2)
+    assert fitted.tap_r27_ohm == pytest.approx(TAP_R27, rel=1e-6)
+    assert fitted.tap_tc1 == pytest.approx(TAP_TC1, rel=1e-3)
+    assert fitted.tap_tc2 == pytest.approx(TAP_TC2, rel=1e-2)
 
 
 def test_solution_meets_its_own_equations(fitted, tmp_path):
     blocks = reference.read_blocks([str(path) for path in block_tables(tmp_path)])
     solution = reference.solve(fitted, blocks, reference.nominal_draws())
     vref, vbe1, vbe2 = solution["vref"][0], solution["vbe1"][0], solution["vbe2"][0]
-    assert np.allclose(vref, vbe1 - 0.6 * vbe2, atol=1e-9)
-    assert np.allclose(solution["a2"], -0.6)
+    a2, divider = solution["a2"][0], solution["divider"][0]
+    assert np.allclose(vref, (divider - a2) * vbe1 + a2 * vbe2, atol=1e-9)
+    assert np.allclose(a2, -0.6, atol=1e-3)
+    assert np.allclose(solution["k"][0], blocks.k, rtol=1e-9)
 
     # delta-VBE of the 64:1 density over 5 units of RPTAT
     temp_k = eq.kelvin(blocks.temp_c)
@@ -131,15 +140,42 @@ def test_solution_meets_its_own_equations(fitted, tmp_path):
 
 def test_yield_draws_are_fixed_and_scale_with_the_spread(fitted, tmp_path):
     blocks = reference.read_blocks([str(path) for path in block_tables(tmp_path)])
-    spreads = mismatch.Spreads(0.1, 0.0025, 2e-3, 1e-3, 3e-3, 3e-3, 5e-3)
+    spreads = mismatch.Spreads(0.1, 0.0025, 2e-3, 1e-3, 3e-3, 3e-3, 5e-3, 0.01)
     first, room, _ = budget.yield_figures(fitted, blocks, spreads)
     again, _, _ = budget.yield_figures(fitted, blocks, spreads)
     assert first == again
     assert room.size == budget.DRAWS
     half, _, _ = budget.yield_figures(fitted, blocks, spreads._replace(
         area=0.05, unit_resistor=0.00125, offset_ptat_v=1e-3, offset_sum_v=0.5e-3,
-        offset_gm_v=1.5e-3, ratio_ptat=1.5e-3, ratio_i2=2.5e-3))
+        offset_gm_v=1.5e-3, ratio_ptat=1.5e-3, ratio_i2=2.5e-3, tap_resistor=0.005))
     assert half["mc_vref27_sigma_mv"] == pytest.approx(first["mc_vref27_sigma_mv"] / 2, rel=0.05)
+
+
+def test_trim_on_the_synthetic_model(fitted, tmp_path, monkeypatch):
+    blocks = reference.read_blocks([str(path) for path in block_tables(tmp_path)])
+    constants = budget.trim_constants(fitted, blocks)
+    assert constants["shape"] == pytest.approx(1.045 / 1.195, rel=0.03)
+    assert constants["tap_per_unit"] == pytest.approx(TAP_R27 / R27, rel=1e-6)
+
+    # this model's own constants in place of the written ones
+    monkeypatch.setattr(trim, "TAP_PER_UNIT", constants["tap_per_unit"])
+    monkeypatch.setattr(trim, "VREF_FLAT_V", constants["vref_flat_mv"] * 1e-3)
+    monkeypatch.setattr(trim, "VREF_PER_K_V", constants["vref_per_k_mv"] * 1e-3)
+    monkeypatch.setattr(trim, "SHAPE", constants["shape"])
+    monkeypatch.setattr(trim, "DIFFERENCE_V", {
+        hot_c: (constants[f"difference{hot_c:.0f}_flat_mv"] * 1e-3,
+                constants[f"difference{hot_c:.0f}_per_k_mv"] * 1e-3)
+        for hot_c in trim.DIFFERENCE_V})
+    spreads = mismatch.Spreads(0.1, 0.0025, 2e-3, 1e-3, 3e-3, 3e-3, 5e-3, 0.01)
+    figures = budget.trim_figures(fitted, blocks, spreads)
+    untrimmed, _, _ = budget.yield_figures(fitted, blocks, spreads)
+
+    # two temperatures see the offsets' constant shift, one temperature does not
+    assert figures["trim2_drift_worst_ppm"] < 10 < untrimmed["mc_drift_worst_ppm"]
+    assert figures["trim1_drift_sigma_ppm"] > 2 * figures["trim2_drift_sigma_ppm"]
+    assert figures["trim1third_drift_sigma_ppm"] < figures["trim1half_drift_sigma_ppm"] \
+        < figures["trim1_drift_sigma_ppm"]
+    assert 4 <= figures["trim2_code_low"] and figures["trim2_code_high"] <= eq.TAP_COUNT - 5
 
 
 # ---------------------------------------------------------------------------
@@ -247,11 +283,13 @@ def test_noise_groups_follow_the_netlist():
     with open(ROOT / "cells" / "amber_ref.sp") as top:
         cells = "\n".join(open(ROOT / "cells" / f"{name}.sp").read() for name in
                           ("en_buf", "startup", "ptat_core", "amp_sum", "amp_vbe2", "gm_ref",
-                           "hbt_array", "res_array"))
+                           "trim_tree", "hbt_array", "res_array"))
         groups = noise.device_vectors(cells, top.read())
     assert len(groups["qy"]) == 3 * 3 and len(groups["qz"]) == 8 * 3 and len(groups["bjt2"]) == 8 * 3
-    assert len(groups["r3"]) == 16 and len(groups["r4"]) == 24 and len(groups["rptat"]) == 5
+    assert len(groups["r3"]) == 14 + 1 and len(groups["r4"]) == 22 and len(groups["rptat"]) == 5
+    assert len(groups["taps"]) == 127
     assert "onoise_n.xdut.xsum.xm1.nsg13_hv_pmos" in groups["amp_sum"]
+    assert groups["trim_tree"]
 
 
 def test_mismatch_header_draws_and_seeds():
@@ -282,12 +320,14 @@ def test_failed_simulation_fails_the_bench(tmp_path):
         bench.run(str(tmp_path), "broken", deck)
 
 
-EXTRACTED_RES = """.subckt res_array EZ B2 X VBG VREF RT VSSPT VSSR2 VSSR5 VSS
+EXTRACTED_RES = """.subckt res_array EZ B2 VBG VREF RT VSSPT VSSR2 VSSR5 VSS T126 T127
 X0 EZ__label0xt0 net_3_1_4_7__a_620_940t0 VSS__label6xt1 rppd l=48.4u w=1u b=0 postsim=1
 X1 net_3_1_4_7 VSSPT VSS__label6xt2 rppd l=48.4u w=1u b=0 postsim=1
 X2 B2 net_9_1_4_7 VSS rppd l=48.4u w=1u b=0 postsim=1
-X3 net_9_1_4_7__a_1820_940t0 X__label2xn0 VSS rppd l=48.4u w=1u b=0 postsim=1
+X3 net_9_1_4_7__a_1820_940t0 net_12_1 VSS rppd l=48.4u w=1u b=0 postsim=1
 X4 VSS__label6xt3 VSS__label6xt4 VSS rppd l=48.4u w=1u b=0 postsim=1
+X5 net_12_1 T127__label2xn0 VSS rppd l=2.75u w=2u b=0 postsim=1
+X6 T127 T126 VSS rppd l=2.75u w=2u b=0 postsim=1
 Rw0 net_3_1_4_7 net_3_1_4_7__a_620_940t0 12.5
 .ends res_array
 """
@@ -297,12 +337,12 @@ def test_resistor_strings_follow_connectivity_not_names():
     ports = {}
     cells = noise.subcircuits(EXTRACTED_RES, ports)
     strings = noise.resistor_strings(cells["res_array"], ports["res_array"])
-    assert strings == {"x0": "rptat", "x1": "rptat", "x2": "r3", "x3": "r3", "x4": "dummies"}
+    assert strings == {"x0": "rptat", "x1": "rptat", "x2": "r3", "x3": "r3", "x4": "dummies",
+                       "x5": "r3", "x6": "taps"}
 
 
 def test_resistor_string_between_unknown_ports_fails():
-    text = EXTRACTED_RES.replace("X3 net_9_1_4_7__a_1820_940t0 X__label2xn0",
-                                 "X3 net_9_1_4_7__a_1820_940t0 VREF__label4xn0")
+    text = EXTRACTED_RES.replace("X6 T127 T126", "X6 T127 VREF__label4xn0")
     ports = {}
     cells = noise.subcircuits(text, ports)
     with pytest.raises(TableError):

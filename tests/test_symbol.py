@@ -16,8 +16,10 @@ TOP    = ROOT / "cells" / "amber_ref.sp"
 CASE   = ROOT / "tests" / "cases" / "amber_ref_top.sch"
 
 # nets of the case schematic, by the macro pin each one is wired to
-NET_PIN = {"vdd": "VDD", "vss": "VSS", "en": "EN", "vref": "VREF"}
-PIN_DIRECTIONS = {"VDD": "inout", "VSS": "inout", "EN": "in", "VREF": "out"}
+NET_PIN = {"vdd": "VDD", "vss": "VSS", "en": "EN", "vref": "VREF",
+           **{f"trim{bit}": f"TRIM{bit}" for bit in range(7)}}
+PIN_DIRECTIONS = {"VDD": "inout", "VSS": "inout", "EN": "in", "VREF": "out",
+                  **{f"TRIM{bit}": "in" for bit in range(7)}}
 
 
 def subcircuit_ports():

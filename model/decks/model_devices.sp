@@ -84,10 +84,14 @@ et5  bt5  0  ct5  0  1
 vst5 st5  0    0
 xt5  ct5  bt5  0  st5  npn13G2 Nx=1 selft=0
 
-* unit resistor at the common mode of R3 and R4
+* unit resistor and fine-segment tap at the common mode of R3 and R4
+* The tap sees 5 mV, the same field as the unit at 0.1 V.
 vra  ra  0  0.70
 vrb  rb  0  0.60
 xr   ra  rb  0  rppd w=1u l=48.4u b=0
+vta  ta  0  0.745
+vtb  tb  0  0.740
+xtap ta  tb  0  rppd w=2u l=2.75u b=0
 
 .control
 set num_threads=1
@@ -101,7 +105,7 @@ wrdata model_devices.txt v(by1) i(vby1) i(vsy1) v(by2) i(vby2) i(vsy2) v(by3) i(
 + i(vsy3) v(by4) i(vby4) i(vsy4) v(by5) i(vby5) i(vsy5) v(bz1) i(vbz1) i(vsz1) v(bz2)
 + i(vbz2) i(vsz2) v(bz3) i(vbz3) i(vsz3) v(bz4) i(vbz4) i(vsz4) v(bz5) i(vbz5) i(vsz5)
 + v(dh1) v(dh2) v(dh3) v(dh4) v(dh5) v(bt1) i(et1) i(vst1) v(bt2) i(et2) i(vst2) v(bt3)
-+ i(et3) i(vst3) v(bt4) i(et4) i(vst4) v(bt5) i(et5) i(vst5) i(vra)
++ i(et3) i(vst3) v(bt4) i(et4) i(vst4) v(bt5) i(et5) i(vst5) i(vra) i(vta)
 .endc
 
 .end

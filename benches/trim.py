@@ -1,0 +1,144 @@
+#!/usr/bin/env python3
+# -----------------------------------------------------------------------------
+# trim.py    trim search: measure, compute the code, sweep again
+# -----------------------------------------------------------------------------
+
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+from measure import (MeasureError, box_drift, figures_drift, join_sweeps,   # noqa: E402
+                     sweep_roughness)
+from model import trim                                                      # noqa: E402
+from model.wrdata import TableError, read_table                             # noqa: E402
+
+DRIFT_DECK  = os.path.join(ROOT, "benches", "drift.sp")
+TOP         = os.path.join(ROOT, "cells", "amber_ref.sp")
+SWEEPS      = ("drift_hot.txt", "drift_cold.txt")
+TEMP_SCALES = ("temp-sweep",)
+MIDDLE_CODE = 64
+FAILURES    = re.compile(r"error|aborted|interrupted|without convergence|no convergence|"
+                         r"timestep too small|is not available|no such vector", re.IGNORECASE)
+
+
+class BenchError(Exception):
+    pass
+
+
+# -----------------------------------------------------------------------------
+# drift sweeps at one code
+# -----------------------------------------------------------------------------
+
+def sweep_deck(code, includes, wakes):
+    """The drift testbench at code, with or without its check wakes."""
+    with open(DRIFT_DECK) as handle:
+        text = handle.read()
+    start, end = text.find("* wakes at fixed temperature"), text.find(".endc")
+    if start < 0 or end < start or text.count(".param trim_code = 64") != 1 \
+            or text.count(".include cells/amber_ref.sp") != 1:
+        raise BenchError("benches/drift.sp has changed shape: no wakes section, code or top include")
+    if not wakes:
+        text = text[:start] + text[end:]
+    text = text.replace(".param trim_code = 64", f".param trim_code = {code}")
+    return text.replace(".include cells/amber_ref.sp", "\n".join(f".include {path}" for path in includes))
+
+
+def run(folder, name, text):
+    """Run one deck; any error line or a non-zero exit fails the bench."""
+    deck = os.path.join(folder, f"{name}.sp")
+    with open(deck, "w") as handle:
+        handle.write(text)
+    log = os.path.join(folder, f"{name}.log")
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT, env=dict(os.environ, PDK="ihp-sg13g2"))
+    with open(log, errors="replace") as handle:
+        failures = [line.strip() for line in handle
+                    if FAILURES.search(line) and not line.startswith("OSDI(debug)")]
+    if result.returncode != 0 or failures:
+        raise BenchError(f"{name}: {failures[0] if failures else f'exit {result.returncode}'} (see {log})")
+
+
+def sweep(folder, name, code, includes, wakes=False):
+    """VREF from -40 to 125 C at code, in a folder of its own.
+
+    KLU, the solver of the configuration, found no operating point from the
+    deck's starting point in some mismatch samples, where Sparse does. A failed
+    run is made again with its sweeps under Sparse and its wakes under KLU, and
+    then all under Sparse, and says so.
+    """
+    sweep_folder = os.path.join(folder, name)
+    os.makedirs(sweep_folder, exist_ok=True)
+    deck = sweep_deck(code, includes, wakes)
+    if deck.count("\n.control\n") != 1:
+        raise BenchError(f"{name}: the deck has no single .control line to put Sparse before")
+    sparse = deck.replace("\n.control\n", "\n.option sparse\n.control\n")
+    mixed = sparse.replace("\n* wakes at fixed temperature", "\noption klu\n* wakes at fixed temperature")
+    attempts = [("KLU", deck), ("Sparse for the sweeps and KLU for the wakes", mixed), ("Sparse", sparse)]
+    if not wakes:
+        attempts.pop(1)
+    for number, (solver, text) in enumerate(attempts):
+        try:
+            run(sweep_folder, name, text)
+            break
+        except BenchError as error:
+            if number == len(attempts) - 1:
+                raise
+            print(f"trim.py: {name} failed under {solver}, run again: {error}", file=sys.stderr)
+    tables = [read_table(os.path.join(sweep_folder, table), TEMP_SCALES, columns=("v(vref)",))
+              for table in SWEEPS]
+    temperature, vref = join_sweeps([(table.scale, table.real("v(vref)")) for table in tables])
+    return sweep_folder, temperature, vref
+
+
+# -----------------------------------------------------------------------------
+# search
+# -----------------------------------------------------------------------------
+
+def main():
+    try:
+        folder = os.environ["SIGNOFF_DIR"]
+        includes = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], TOP]
+    except KeyError as error:
+        print(f"trim.py: error: signoff's environment is incomplete ({error})", file=sys.stderr)
+        return 2
+
+    try:
+        # the untrimmed part, as the drift testbench runs it, and what a tester reads
+        # The check wakes of the drift testbench come along, so the untrimmed sweep
+        # of every sample is checked as the drift rows require.
+        sweep_folder, temperature, untrimmed = sweep(folder, "untrimmed", MIDDLE_CODE, includes, wakes=True)
+        figures = {f"{name}_untrimmed" if name.startswith("vref") else name.replace("drift", "drift_untrimmed"):
+                   value for name, value in figures_drift(sweep_folder, None)}
+        room = float(np.interp(trim.ROOM_C, temperature, untrimmed))
+        hot = float(np.interp(trim.HOT_C, temperature, untrimmed))
+        code = int(trim.two_temperature_code(room, hot))
+
+        # the part at its code
+        _, temperature, trimmed = sweep(folder, "trimmed", code, includes)
+        drift, vref27, lowest, highest = box_drift(temperature, trimmed)
+        figures.update({
+            "code":                       code,
+            "vref_hot_untrimmed":         hot,
+            "drift_trimmed_ppm":          drift,
+            "vref_27_trimmed":            vref27,
+            "sweep_roughness_trimmed_mv": sweep_roughness(temperature, trimmed) * 1e3,
+        })
+    except (BenchError, MeasureError, TableError, trim.TrimError, OSError) as error:
+        print(f"trim.py: error: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.7g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
