@@ -12,7 +12,7 @@ VENS  ens  0    {vdd}
 REN   ens  en   1k
 
 * trim code, the middle code unless a run alters it
-* Each pin is driven from VDD or ground through 10 kOhm.
+* Each pin is driven from VDD or ground through 10 kOhm, with 100 fF of wire.
 .param trim_code = 64
 .func bit(n) {floor(trim_code / 2**n) - 2 * floor(trim_code / 2**(n + 1))}
 ETRIM0 code0 0 vdd 0 {bit(0)}
@@ -29,6 +29,13 @@ RTRIM3 code3 trim3 10k
 RTRIM4 code4 trim4 10k
 RTRIM5 code5 trim5 10k
 RTRIM6 code6 trim6 10k
+CTRIM0 trim0 0    100f
+CTRIM1 trim1 0    100f
+CTRIM2 trim2 0    100f
+CTRIM3 trim3 0    100f
+CTRIM4 trim4 0    100f
+CTRIM5 trim5 0    100f
+CTRIM6 trim6 0    100f
 
 XDUT  vdd 0 en vref trim0 trim1 trim2 trim3 trim4 trim5 trim6 amber_ref
 CL    vref 0    2p

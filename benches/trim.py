@@ -4,8 +4,6 @@
 # -----------------------------------------------------------------------------
 
 import os
-import re
-import subprocess
 import sys
 
 import numpy as np
@@ -17,6 +15,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 from measure import (MeasureError, box_drift, figures_drift, join_sweeps,   # noqa: E402
                      sweep_roughness)
 from model import trim                                                      # noqa: E402
+from model.bench import BenchError, run                                     # noqa: E402
 from model.wrdata import TableError, read_table                             # noqa: E402
 
 DRIFT_DECK  = os.path.join(ROOT, "benches", "drift.sp")
@@ -24,12 +23,6 @@ TOP         = os.path.join(ROOT, "cells", "amber_ref.sp")
 SWEEPS      = ("drift_hot.txt", "drift_cold.txt")
 TEMP_SCALES = ("temp-sweep",)
 MIDDLE_CODE = 64
-FAILURES    = re.compile(r"error|aborted|interrupted|without convergence|no convergence|"
-                         r"timestep too small|is not available|no such vector", re.IGNORECASE)
-
-
-class BenchError(Exception):
-    pass
 
 
 # -----------------------------------------------------------------------------
@@ -48,22 +41,6 @@ def sweep_deck(code, includes, wakes):
         text = text[:start] + text[end:]
     text = text.replace(".param trim_code = 64", f".param trim_code = {code}")
     return text.replace(".include cells/amber_ref.sp", "\n".join(f".include {path}" for path in includes))
-
-
-def run(folder, name, text):
-    """Run one deck; any error line or a non-zero exit fails the bench."""
-    deck = os.path.join(folder, f"{name}.sp")
-    with open(deck, "w") as handle:
-        handle.write(text)
-    log = os.path.join(folder, f"{name}.log")
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT, env=dict(os.environ, PDK="ihp-sg13g2"))
-    with open(log, errors="replace") as handle:
-        failures = [line.strip() for line in handle
-                    if FAILURES.search(line) and not line.startswith("OSDI(debug)")]
-    if result.returncode != 0 or failures:
-        raise BenchError(f"{name}: {failures[0] if failures else f'exit {result.returncode}'} (see {log})")
 
 
 def sweep(folder, name, code, includes, wakes=False):

@@ -238,3 +238,91 @@ The findings are listed in the following table.
        mirror ratios and resistor ratios come from block sweeps at the same corner.
      - model row at every corner: 0.031 to 0.039 mV on the extracted core. The RPTAT fault
        (one unit short) moves it to 7.7 to 7.8 mV and is caught.
+
+2 Review of the trim plan
+=========================
+
+The plan for the trim of a2 was reviewed in the same way before it was built, and the TR rows
+below are its findings. TR-1 and TR-5 concern the trim register and its level shifters, which
+are not built yet. Until they are, the code enters the macro as seven VDD-level pins, and every
+testbench drives the middle code through 10 kOhm a pin. Figures are from the sign-off run that
+the datasheet names, or from the runs that the rows name.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 26 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - TR-1
+     - serious
+     - With VDDD absent or ramping after VDD, each level shifter keeps the state its latch
+       powered up in. A wrong MSB alone moves the tap 32 steps, and the worst code tilts the
+       part by about 200 ppm/C.
+     - A detector in the VDD domain forces the middle code while VDDD is not good, and the
+       shadow register has a power-on reset. Neither is built yet, because the register and
+       its shifters come after the analog trim path.
+     - None yet. Benches at every corner with VDDD at 0 and with VDDD ramping 10 us after VDD
+       come with the register (trim_reg in signoff/pending).
+   * - TR-2
+     - serious
+     - A trim search of 40 samples at every corner on transistors costs more CPU time than
+       CI has.
+     - The model trims 2000 draws at every corner. On transistors CI trims 16 samples at tt
+       and at the crossing, whose untrimmed runs also carry the drift rows over mismatch, and
+       make trim runs 40 samples at every corner outside CI.
+     - Rows trim_drift and trim_code_margin, the model bench's trim figures, CI's wall time,
+       and doc/trim.rst from make trim.
+   * - TR-3
+     - minor
+     - The knob's slope over value is steeper than the errors', so a code that restores VREF
+       at 27 C over-corrects by 14%, and a one-temperature trim reads the amplifier offsets
+       as tilt.
+     - The code is computed from the model's shapes (model/trim.py). Three attempts in the
+       model (*Derivation of a2, the density ratio and VREF*, section 11) chose a second trim
+       temperature, 125 C.
+     - Model bench at every corner (trim1 and trim2 figures) beside the trim bench's rows.
+   * - TR-4
+     - minor
+     - 6 bits fall short of the range, and at the end codes the weight of VBE1 and with it
+       amp_sum's noise gain move by up to a tenth.
+     - 7 bits. The noise row is judged at both end codes as well.
+     - Row noise_trim (slow, 125 C, codes 0 and 127): 208.9 nV/rtHz at code 127. Row
+       trim_range at every corner: at least 142.5 ppm/C on either side, at slow.
+   * - TR-5
+     - minor
+     - A code change while enabled passes through far taps for the shifters' skew and steps
+       amp_sum's input by up to 17 mV.
+     - The code is written with EN low. The datasheet says so. The shifters are not built yet.
+     - None yet. A bench that writes a code while enabled comes with the register.
+   * - TR-6
+     - minor
+     - The kit's rppd model carries its body capacitance, so the film capacitance moved onto
+       the terminals counts it twice.
+     - Kept, because signoff's extracted key needs half of Magic's capacitance. It is
+       pessimistic for phase margin and wake.
+     - Rows pm_sum, pm_sum_trim and wake on the extracted res_array.
+   * - TR-7
+     - minor
+     - The first return estimate put every return through one via and left two of them out
+       of the star ground.
+     - Each return leaves on its own port and is joined at one star point.
+     - layout/draw_core.py's return report and the top-level return resistors.
+   * - TR-8
+     - serious
+     - A segment placed between R3 of 16 and R4 of 24 units with its middle tap at X gives
+       k = 1.456 at the middle code, about -30 ppm/C and -3.2 mV from the untrimmed part.
+     - R3 of 14 units, R4 of 22 units and a segment of 128 taps of 391 Ohm, so the middle
+       code gives k = 1.5 exactly.
+     - Row ratio_r4_r3 of res_array.toml at the middle code, and every untrimmed row of the
+       main configuration at the middle code.
+   * - TR-9
+     - minor
+     - Only 2.8 uA of the 70 uA supply row is left at tt for the register side.
+     - The trim path draws no static current: the tree's gates are driven by inverters, and
+       no switch carries DC current.
+     - Row supply_current (67.2 uA at tt) and row disabled_current at 125 C. The detector
+       and the shifters come with the register.
