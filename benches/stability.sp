@@ -129,6 +129,11 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
+* KLU found no operating point at slow_hot and code 0 in a clean clone, where
+* a gmin of 1e-10 S lets it converge. VREF moves by about 60 uV and every
+* margin by less than 0.01 degree.
+option gmin=1e-10
+
 * operating point beside the AC figures
 * The op plot takes its first node as scale, so a scale of its own keeps the
 * header of op.txt fixed.

@@ -21,7 +21,25 @@ Under KLU the operating point of the whole circuit from nothing failed in some r
 singular-matrix warnings at tree and string nodes, where Sparse converged (stability bench
 at tt, trim_range with its operating points ahead of its sweeps). The stability, PSRR and
 noise benches therefore start from the drift bench's nodesets, and the two code benches run
-their temperature sweeps first.
+their temperature sweeps first. Even so, KLU found no operating point at 25 C in 4 to 6 of
+the trim search's 32 parts in each whole run, and in two of them none from EN low either.
+The trim search therefore runs a failed deck again with Sparse for its sweeps and KLU for its
+wakes, and then all under Sparse, which took up to 14 minutes for one part. In the first
+clean-clone run the wake bench at fast stopped on "timestep too small" at the code pin TRIM0,
+a node of 10 kOhm and a few femtofarads of gate, and the stability bench at slow_hot found
+no operating point at code 0. The testbenches now give each code pin 100 fF of wire, and
+the wake bench passed at fast in the next clean-clone run. The stability bench at slow_hot and
+code 0 failed again there, and converged outside CI with a gmin of 1e-10 S, which the
+stability bench now sets. It moves VREF by about 60 uV and the margins by less than 0.01
+degree.
+
+The slowness of Sparse on the extracted array comes from its capacitors. The extraction and
+the moved film capacitance join the 615 nodes of res_array by 5830 coupling pairs, and
+Sparse's factors fill in. With the capacitors of res_array left out, one operating point of
+the whole circuit took 4.5 s under Sparse against 23.5 s with them, and with every coupling
+below 1 fF put to ground at both ends it took 4.4 s. That reduction lowered the amp_sum
+margin by 4.5 degrees at tt, to 46 degrees, because a coupling counted to ground at both ends
+loads the string twice, and it was not kept.
 
 Stepping the code was slow as well. A dc sweep of a control voltage that sets the code bits
 needed gmin stepping at every point, about 2700 iterations a code, because each step moves
