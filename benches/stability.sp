@@ -50,7 +50,7 @@ XCFF  VBG X cap_cmim w=12.9u l=12.9u   ; 0.25 pF
 * An estimated top-level wire from each array port to the star point, plus, for
 * hbt_array, the drawn return that layout/draw_core.py prints, because its
 * extraction gives the npn13G2 wiring no resistance. res_array's extraction
-* carries its own drawn feet (9.21, 6.63 and 5.76 Ohm). Metal is held at 27 C.
+* carries its own drawn feet (9.34, 6.86 and 7.70 Ohm). Metal is held at 27 C.
 RWQY  VSSQY VSS 0.58   ; drawn 0.269, wire 0.31 (35 um of 10 um Metal2)
 RWQ2  VSSQ2 VSS 11.1   ; drawn 8.48, wire 2.64 (60 um of 2 um Metal2)
 RWPT  VSSPT VSS 2.64   ; wire, 60 um of 2 um Metal2
@@ -129,10 +129,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* KLU found no operating point at slow_hot and code 0 in a clean clone, where
-* a gmin of 1e-10 S lets it converge. VREF moves by about 60 uV and every
-* margin by less than 0.01 degree.
-option gmin=1e-10
+* Sparse, because KLU found no operating point in some runs of every clean
+* clone, at corners and codes that changed from one clone to the next, with
+* or without a gmin of 1e-10 S. Sparse takes about five times as long here.
+option sparse
 
 * operating point beside the AC figures
 * The op plot takes its first node as scale, so a scale of its own keeps the

@@ -2,7 +2,7 @@
 # ---------------------------------------------------------------------------
 # gen_res_array.py    writes res_array.sp from unit counts
 # ---------------------------------------------------------------------------
-"""Write cells/res_array.sp: every resistor is a series string of unit rppd resistors."""
+"""Write cells/res_array.sp: series strings of unit rppd resistors, and the segment of trim taps."""
 
 import pathlib
 
@@ -36,7 +36,7 @@ PORTS = ["EZ", "B2", "VBG", "VREF", "RT", "VSSPT", "VSSR2", "VSSR5", "VSS"] + [f
 def lines():
     out = [
         "* " + "-" * 75,
-        "* res_array.sp    rppd unit array, RPTAT and R1 to R5",
+        "* res_array.sp    rppd unit array, RPTAT, R1 to R5 and the taps",
         "* " + "-" * 75,
         "* Written by cells/gen_res_array.py; edit the script, not this file.",
         "* Unit: rppd 1 um by 48.4 um, 12.5 kOhm at 27 C.",

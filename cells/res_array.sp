@@ -1,5 +1,5 @@
 * ---------------------------------------------------------------------------
-* res_array.sp    rppd unit array, RPTAT and R1 to R5
+* res_array.sp    rppd unit array, RPTAT, R1 to R5 and the taps
 * ---------------------------------------------------------------------------
 * Written by cells/gen_res_array.py; edit the script, not this file.
 * Unit: rppd 1 um by 48.4 um, 12.5 kOhm at 27 C.

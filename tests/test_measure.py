@@ -971,3 +971,85 @@ def test_ratio_garbled_fails(tmp_path):
     (tmp_path / "gen.py").write_text(RES_TEXT.format(r3=0))
     assert_fails(run(tmp_path, "ratio", "--generator", str(tmp_path / "gen.py")))
     assert_fails(run(tmp_path, "ratio", "--generator", str(tmp_path / "none.py")))
+
+
+# -----------------------------------------------------------------------------
+# trim code steps
+# -----------------------------------------------------------------------------
+
+CARRIES = [0, 1, 2, 3, 4, 5, 6, 7, 8, 15, 16, 31, 32, 63, 64, 65, 95, 96, 126, 127]
+STEP    = 0.3e-3       # V a code
+KNOB    = 0.17         # V, E1 - B2 at 27 C, PTAT in the case
+
+
+def write_trim_run(folder, codes=CARRIES, vref=None, drop=None):
+    """trim_codes.txt as the loop of operating points writes it, and the two shape sweeps."""
+    vref = {code: FINAL + STEP * (code - 64) for code in codes} if vref is None else vref
+    with open(folder / "trim_codes.txt", "w") as handle:
+        for code in codes:
+            if code != drop:
+                handle.write(f" {VDD:.8e}  {code:.8e}  {vref[code]:.8e}\n")
+    temperature = np.arange(-40.0, 130.0, 5.0)
+    shape = KNOB * (temperature + 273.15) / 300.15
+    b2 = np.full_like(temperature, 0.55)
+    for name, side in (("trim_shape_hot.txt", temperature >= 25), ("trim_shape_cold.txt", temperature <= 25)):
+        order = np.argsort(temperature[side])[::1 if name == "trim_shape_hot.txt" else -1]
+        write_wrdata(folder / name, "temp-sweep", temperature[side][order],
+                     [("v(vref)", np.full(order.size, FINAL)), ("v(xdut.e1)", (b2 + shape)[side][order]),
+                      ("v(xdut.b2)", b2[side][order])])
+
+
+def test_trim_steps_and_range_known_answer(tmp_path):
+    write_trim_run(tmp_path)
+    found = figures(run(tmp_path, "trim_step"))
+    per_code = STEP / 300.15 / FINAL * 1e6      # ppm/C of slope a code, the knob PTAT
+    assert found["vref_middle"] == pytest.approx(FINAL)
+    assert found["knob_shape"] == pytest.approx(1.0, rel=1e-6)
+    assert found["range_low_ppm"] == pytest.approx(-64 * per_code, rel=1e-6)
+    assert found["range_high_ppm"] == pytest.approx(63 * per_code, rel=1e-6)
+    assert found["range_ppm"] == pytest.approx(63 * per_code, rel=1e-6)
+    assert found["steps"] == 14
+    assert found["step_min_mv"] == pytest.approx(0.3, rel=1e-6)
+    assert found["slope_step_max_ppm"] == pytest.approx(per_code, rel=1e-6)
+
+
+@pytest.mark.parametrize("small, large", [(1, 95), (95, 1)])
+def test_trim_step_picks_smallest_and_largest(tmp_path, small, large):
+    vref, level = {}, FINAL - 64 * STEP
+    for code in range(128):
+        vref[code] = level
+        level += STEP * (0.5 if code == small else 1.5 if code == large else 1.0)
+    write_trim_run(tmp_path, vref=vref)
+    found = figures(run(tmp_path, "trim_step"))
+    assert found["step_min_mv"] == pytest.approx(0.15, rel=1e-6)
+    assert found["step_max_mv"] == pytest.approx(0.45, rel=1e-6)
+
+
+def test_trim_falling_step_is_negative(tmp_path):
+    vref = {code: FINAL + STEP * (code - 64) for code in range(128)}
+    vref[1], vref[2] = vref[2], vref[1]
+    write_trim_run(tmp_path, vref=vref)
+    assert figures(run(tmp_path, "trim_step"))["step_min_mv"] == pytest.approx(-0.3, rel=1e-6)
+
+
+def test_trim_range_alone_has_no_steps(tmp_path):
+    write_trim_run(tmp_path, codes=[0, 64, 127])
+    found = figures(run(tmp_path, "trim_step"))
+    assert "range_ppm" in found and "step_min_mv" not in found
+
+
+@pytest.mark.parametrize("drop", [0, 64, 127])
+def test_trim_missing_code_fails(tmp_path, drop):
+    write_trim_run(tmp_path, drop=drop)
+    assert_fails(run(tmp_path, "trim_step"))
+
+
+def test_trim_garbled_or_missing_files_fail(tmp_path):
+    write_trim_run(tmp_path)
+    (tmp_path / "trim_codes.txt").write_text("3.3 0 0.38\n3.3 64 x\n3.3 127 0.42\n")
+    assert_fails(run(tmp_path, "trim_step"))
+    (tmp_path / "trim_codes.txt").write_text("3.3 0 0.38\n3.3 127 0.42\n3.3 64 0.40\n")
+    assert_fails(run(tmp_path, "trim_step"))
+    write_trim_run(tmp_path)
+    (tmp_path / "trim_shape_cold.txt").unlink()
+    assert_fails(run(tmp_path, "trim_step"))

@@ -29,9 +29,11 @@ clean-clone run the wake bench at fast stopped on "timestep too small" at the co
 a node of 10 kOhm and a few femtofarads of gate, and the stability bench at slow_hot found
 no operating point at code 0. The testbenches now give each code pin 100 fF of wire, and
 the wake bench passed at fast in the next clean-clone run. The stability bench at slow_hot and
-code 0 failed again there, and converged outside CI with a gmin of 1e-10 S, which the
-stability bench now sets. It moves VREF by about 60 uV and the margins by less than 0.01
-degree.
+code 0 failed again there and converged outside CI with a gmin of 1e-10 S, which moved VREF
+by about 60 uV and the margins by less than 0.01 degree. In the clean-clone run with that
+gmin, the stability bench found no operating point at the crossing and at tt with code 127
+instead, where it had converged before. The stability bench therefore runs under Sparse,
+which took 248 s a run against about 50 s under KLU and converged at slow_hot and code 0.
 
 The slowness of Sparse on the extracted array comes from its capacitors. The extraction and
 the moved film capacitance join the 615 nodes of res_array by 5830 coupling pairs, and
