@@ -208,14 +208,16 @@ circuit benches.
 7 Whole circuit
 ===============
 
-The drift bench runs the whole circuit on transistors, with hbt_array extracted from its drawn
-layout and the other blocks on their schematics. Its box drift over -40 to 125 C, at 3.0 and
-3.6 V, is at most 4.8 ppm/C at tt, 13.9 ppm/C at slow and 14.4 ppm/C at fast, and VREF at 27 C
-is 0.4003 V at tt (drift and wake benches, sign-off run of 2026-12-25). The device figures of
-Section 4 under ideal bias laws are 9.4, 18.7 and 30.8 ppm/C. In the circuit the slow and fast
-corners move the rppd resistors together with the HBT card, which shifts both bias currents,
-and the amplifiers add their offsets. The difference between the two sets of figures has not
-been broken down term by term yet. The model will carry it.
+The drift bench runs the whole circuit on transistors, with both arrays extracted from their
+drawn layout, the other blocks on their schematics and the trim code at the middle code 64. Its
+box drift over -40 to 125 C, at 3.0 and 3.6 V, is at most 4.2 ppm/C at tt, 15.0 ppm/C at slow
+and 13.9 ppm/C at fast, and VREF at 27 C is 0.4002 V at tt (drift and wake benches, extracted
+core, clean-clone CI run of c3b8107). These figures replace those of a sign-off run made before
+the circuit gained the trim path. The device figures of Section 4 under ideal bias laws are 9.4,
+18.7 and 30.8 ppm/C. In the circuit the slow and fast corners move the rppd resistors together
+with the HBT card, which shifts both bias currents, and the amplifiers add their offsets. The
+difference between the two sets of figures has not been broken down term by term yet. The model
+will carry it.
 
 8 Centring the first-order term
 ===============================
@@ -248,11 +250,13 @@ differ by 0.4 ppm/C. The crossing figures at R5 = 22 are those of the crossing r
 
 The kit draws the area of every npn13G2 instance with 10% sigma. QY's draw moves VBE1 by about
 1.24·VT·ΔA/A, which grows with temperature, so each sample gets a slope of its own that no
-corner shows. The drift_mismatch rows judge the drift bench at tt over 40 fixed-seed samples.
+corner shows. When the attempts below were made, the drift_mismatch rows judged the drift bench
+at tt over 40 fixed-seed samples. They now judge the untrimmed run of the trim search, the drift
+testbench with its check wakes at the middle code, over 16 samples at tt and 16 at the crossing.
 Three trades of instance counts were tried within the supply-current row (70 uA at tt) and the
 leakage row (0.5% of IC2 at 125 C). All three keep 8 QZ instances and the density ratio of the
 first cut. The figures are from `signoff sim --samples 40` at tt, on the schematic unless the
-row says otherwise.
+row says otherwise, run outside CI before the circuit gained the trim path.
 
 ===============================  ============  ============  ============  ============
 Quantity                         First cut     Attempt 1     Attempt 2     Attempt 3
@@ -274,21 +278,23 @@ instances to four lowered the sigma by only 0.3 ppm/C, so QY's area is no longer
 term, and the rest has not been split by source yet. The model's error budget will do that.
 
 With hbt_array extracted, whose netlist numbers the instances in another order and so draws
-other areas for the same seeds, the 40 samples of attempt 1 give a mean of 14.2, a sigma of
-12.8 and a worst sample of 59.0 ppm/C (sample 4), and 12 samples lie above 20 ppm/C (drift
-bench, `signoff sim --samples 40`, tt). The drift_mismatch row (every sample at most
-50 ppm/C) is therefore not met and stays a stretch row, and the sigma misses the aim of
-8 ppm/C. Both figures are listed as unmet in signoff/pending.
+other areas for the same seeds, the 40 samples of attempt 1 give a mean of 14.2, a sigma of 12.8
+and a worst sample of 59.0 ppm/C (sample 4), and 12 samples lie above 20 ppm/C (drift bench,
+`signoff sim --samples 40`, tt, before the trim path). The drift_mismatch row (every sample at
+most 50 ppm/C) is therefore not met and stays a stretch row, and the sigma misses the aim of 8
+ppm/C. Both figures are listed as unmet in signoff/pending.
 
-With both arrays extracted, the returns on ports of their own and the start-up's charge into
-E1 (second sign-off run in CI's clean clone of 2026-12-25), the netlist draws other areas for
-the same seeds again. At tt the 40 samples give a mean of 14.0, a sigma of 9.2 and a worst
-sample of 43.5 ppm/C (sample 7), so every sample meets 50 ppm/C there. The rows now also run
-at the crossing of bcs HBTs with wcs rppd, whose nominal tilt is 32 ppm/C. There the 40
-samples give a mean of 27.9, a sigma of 15.3 and a worst sample of 60.7 ppm/C (sample 4), and
-3 samples exceed 50 ppm/C. The model's 2000 draws at the same corner give a sigma of 15.8 and
-15% of parts above 50 ppm/C. No trade of instance counts within the supply-current row can
-remove a slope of that size, so both rows stay stretch rows until the trim of a2.
+In the clean-clone CI run of c3b8107 both arrays are extracted, the returns leave on ports of
+their own, the circuit carries the trim path at the middle code, and the netlist draws other
+areas for the same seeds again. Over the 16 samples at tt the untrimmed drift has a mean of
+16.5, a sigma of 11.6 and a worst sample of 44.0 ppm/C (sample 7), so every sample meets 50
+ppm/C there. At the crossing of bcs HBTs with wcs rppd, whose nominal tilt is 31 ppm/C, the 16
+samples give a mean of 26.4, a sigma of 17.1 and a worst sample of 60.3 ppm/C (sample 4), and 2
+samples exceed 50 ppm/C (trim search, untrimmed run, extracted core). The model's 2000 draws at
+the same corner give a sigma of 16.8 and 15% of parts above 50 ppm/C. No trade of instance
+counts within the supply-current row can remove a slope of that size, so both rows stay stretch
+rows. They are judged untrimmed. The trim of section 11 brings every one of the 32 samples
+within 4.9 ppm/C, which row trim_drift judges apart.
 
 10 Ground returns
 =================
@@ -310,7 +316,10 @@ VSSR5    R5's foot, res_array          1.46 uA     below 0.05
 =======  ============================  ==========  ===========
 
 The weight of QY's return includes the response of the PTAT loop. R5's foot moves only IT,
-and so VBE2 by VT times the relative change of IT.
+and so VBE2 by VT times the relative change of IT. The runs of section 10.2 were made outside CI
+before the circuit gained the trim path and before res_array was redrawn with its fine
+segment. The drawn resistances below are those that layout/draw_core.py prints for the present
+layout (clean-clone CI run of c3b8107).
 
 10.1 Drawn return resistance
 ----------------------------
@@ -339,9 +348,9 @@ Port     Drawn       Estimated top-level wire                     In series
 =======  ==========  ===========================================  ==========
 VSSQY    0.269 Ohm   0.31 Ohm (35 um of 10 um Metal2)             0.58 Ohm
 VSSQ2    8.48 Ohm    2.64 Ohm (60 um of 2 um Metal2)              11.1 Ohm
-VSSPT    9.21 Ohm    2.64 Ohm (60 um of 2 um Metal2)              11.9 Ohm
-VSSR2    6.63 Ohm    1.06 Ohm (60 um of 5 um Metal2)              7.7 Ohm
-VSSR5    5.76 Ohm    2.64 Ohm (60 um of 2 um Metal2)              8.4 Ohm
+VSSPT    9.335 Ohm   2.64 Ohm (60 um of 2 um Metal2)              12.0 Ohm
+VSSR2    6.861 Ohm   1.06 Ohm (60 um of 5 um Metal2)              7.9 Ohm
+VSSR5    7.699 Ohm   2.64 Ohm (60 um of 2 um Metal2)              10.3 Ohm
 =======  ==========  ===========================================  ==========
 
 QY's return then drops 24 uV at 42 uA, and the weighted drops add up to about 40 uV.
@@ -355,13 +364,14 @@ npn13G2 wiring no resistance, so its two returns keep the drawn figure as well.
 10.2 Effect on VREF
 -------------------
 
-The drift bench was run with every return on VSS, as before the returns had ports of their
-own, with the resistors above in series, and with ten times them on a copy of the top level
+The drift bench was run outside CI before the trim path existed, on the array before its
+segment, whose drawn feet were VSSPT 9.21, VSSR2 6.63 and VSSR5 5.76 Ohm (11.9, 7.7 and 8.4 Ohm
+in series with the wire). It was run with every return on VSS, as before the returns had ports
+of their own, with the resistors in series, and with ten times them on a copy of the top level
 (`signoff sim signoff/amber_ref.toml drift --corner tt --samples 0`, and the same with
-`--corner hbt_bcs_res_wcs`, outside CI). hbt_array is extracted from its layout, which gives its
-wiring no resistance, and every other block is on its schematic, so the returns enter only
-through the estimated resistors. The drift figures are at 3.3 V and VREF is the end of the
-27 C wake.
+`--corner hbt_bcs_res_wcs`). hbt_array is extracted from its layout, which gives its wiring no
+resistance, and every other block is on its schematic, so the returns enter only through the
+estimated resistors. The drift figures are at 3.3 V and VREF is the end of the 27 C wake.
 
 =====================================  ===============  ===============  ===============
 Quantity                               Returns on VSS   Estimated R      Ten times
@@ -516,9 +526,42 @@ two soaks and two readings, and no reading at another code is needed, because th
 size moves by less than 1% across the corners. One code step is 0.13 mV of the difference,
 so a 20 uV error in the difference moves the code by 0.16 step, about 0.5 ppm/C. A part tilted
 by 80 ppm/C changes its difference by 32 uV per degree of soak error, a quarter step. Every
-code over the draws at the four corners lies between 35 and 88, at least 35 steps from either
-end.
+code over the model's draws at the five corners of the sign-off lies between 25 and 88, at
+least 25 steps from either end, and the lowest codes are those of slow_hot (section 11.5).
 
-A trim testbench on transistors must read VREF at 27 C and at 125 C with trim_code = 64,
-compute the code with two_temperature_code, and run the drift sweep at that code. The
-one-temperature procedure needs VREF at 27 C and trim_code = 64 only.
+The trim search on transistors (benches/trim.py) reads VREF at 27 C and at 125 C with
+trim_code = 64, computes the code with two_temperature_code, and runs the drift sweep at that
+code. The one-temperature procedure would need VREF at 27 C and trim_code = 64 only.
+
+11.5 Trim in the sign-off
+-------------------------
+
+The model bench applies the two-temperature procedure at 27 and 125 C, with the constants of
+section 11.2, to its 2000 draws at every corner of the sign-off. The results are listed below
+(model, trim2 figures, clean-clone CI run of c3b8107).
+
+=================  ======  ======  ======  ===========  =========
+Corner (model)     Mean    Sigma   Worst   Above 10     Codes
+=================  ======  ======  ======  ===========  =========
+tt                 2.36    0.38    4.18    0            42 to 80
+slow               2.10    0.29    3.13    0            42 to 72
+fast               2.55    0.52    7.01    0            35 to 88
+hbt_bcs_res_wcs    2.80    0.62    5.80    0            51 to 88
+slow_hot           2.16    0.43    6.78    0            25 to 80
+=================  ======  ======  ======  ===========  =========
+
+The trim search applies the same procedure to the whole circuit on transistors, with both
+arrays extracted, over 16 mismatch samples at tt and 16 at the crossing. The trimmed box drift
+and the codes are listed below (rows trim_drift and trim_code_margin, same run). The limits are
+10 ppm/C for every sample and a code from 4 to 123.
+
+=================  ======  ======  ======  ===========  =========
+Corner (circuit)   Mean    Sigma   Worst   Above 10     Codes
+=================  ======  ======  ======  ===========  =========
+tt                 3.36    0.79    4.66    0            49 to 73
+hbt_bcs_res_wcs    3.23    0.67    4.90    0            59 to 82
+=================  ======  ======  ======  ===========  =========
+
+The same samples untrimmed give a worst of 44.0 ppm/C at tt and 60.3 ppm/C at the crossing
+(section 9). The figures are in ppm/C, and the codes are the lowest and highest over the parts.
+make trim runs 40 samples at every corner outside CI and has not been run yet.

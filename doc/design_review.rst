@@ -8,9 +8,10 @@ the DR rows below. A second reading added EN-1, a review of the first cut on tra
 the RV rows, of which RV-9 to RV-14 come from a review of the drawn core, and the model's own
 case is MD-1. Each row gives the failing case, its severity, the fix, and the test or run that
 now covers it. "None" in the fix column means that the case is shown by the named run but not
-mended. Figures are from the second sign-off run in CI's clean clone of 2026-12-25, with both
-arrays extracted and every other block on its schematic, or from the crossing runs and the
-runs outside CI that the rows name.
+mended. Figures are from the clean-clone CI run of c3b8107 (CI job .ci/run in a fresh clone
+with an empty HOME on 8 cores, 2026-12-25), with both arrays extracted and every other block on
+its schematic, or from the crossing runs and the runs outside CI that the rows name. In that run
+the rows of the specification are judged untrimmed, at the middle code.
 
 1 Findings
 ==========
@@ -51,8 +52,8 @@ The findings are listed in the following table.
      - Wake budget set at the slow corner. Its premise that slow and cold gives the longest
        wake does not hold (RV-12): slow_hot wakes later.
      - wake bench at every corner, slow_hot among them, which also times E1 and B2 into their
-       1% bands. At slow_hot E1 settles in 11.2 us, B2 in 12.4 us and VREF in 13.1 us, and at
-       slow in 9.3, 10.8 and 11.5 us (datasheet, section 5).
+       1% bands. At slow_hot E1 settles in 11.2 us, B2 in 12.4 us and VREF in 13.0 us, and at
+       slow in 9.3, 10.8 and 12.0 us (datasheet, section 5).
    * - DR-5
      - serious
      - VREF overshoots toward VBE1 while B2 is low. A measure that takes the first entry into
@@ -72,11 +73,11 @@ The findings are listed in the following table.
      - Every npn13G2 instance gets its own 10% area draw. A single QY gives about 3 mV of
        spread and a drift slope that the corner runs cannot see.
      - QY split into two instances, QZ and BJT2 one instance per emitter.
-     - vref27 bench with 40 mismatch samples (spread row), the drift bench with 40
-       samples at tt and 40 at the crossing (drift_mismatch rows, RV-1, RV-10), and the model
-       bench's 2000 draws at every corner. At tt the model gives a spread of 0.57% against
-       0.56% from the extracted core, and a drift mean and sigma of 13.8 and 10.0 ppm/C
-       against 14.0 and 9.2 (datasheet, section 7).
+     - vref27 bench with 40 mismatch samples (spread row), the untrimmed run of the trim
+       search with 16 samples at tt and 16 at the crossing (drift_mismatch rows, RV-1, RV-10),
+       and the model bench's 2000 draws at every corner. At tt the model gives a spread of
+       0.62% against 0.57% from the extracted core, and a drift mean and sigma of 15.1 and
+       10.9 ppm/C against 16.5 and 11.6 over the 16 samples (datasheet, section 7).
    * - DR-8
      - minor
      - 50 dB PSRR is 3.16 mV/V at VREF, not 1.4 mV/V.
@@ -88,7 +89,7 @@ The findings are listed in the following table.
      - Self-heating measured on its own device bench and carried by the model, which fits
        the thermal resistance of QY from self-heated copies in its device sweep.
      - dev_rppd bench and the model row at every corner. The model puts the heating at 62
-       to 98 mK and -0.10 to -0.12 mV at 27 C, and meets the transistors within 0.051 mV.
+       to 98 mK and -0.10 to -0.12 mV at 27 C, and meets the transistors within 0.060 mV.
    * - DR-10
      - minor
      - Gate noise of the PTAT mirror reaches VREF with a gain near 1, not 0.24.
@@ -114,10 +115,10 @@ The findings are listed in the following table.
        21 samples.
      - QY raised to three instances at 14 uA each (Idd 67.3 uA at tt). Two other trades
        were recorded and rejected (*Derivation of a2, the density ratio and VREF*, section 9).
-     - drift_mismatch and drift_mismatch_sigma rows, 40 samples at tt and at the crossing on
-       the extracted core. At tt every sample is within 50 ppm/C (worst 43.5) but the sigma
-       is 9.2 ppm/C. Both rows are unmet at the crossing (RV-10) and listed in
-       signoff/pending.
+     - drift_mismatch and drift_mismatch_sigma rows, 16 samples at tt and 16 at the crossing
+       on the extracted core, untrimmed at the middle code. At tt every sample is within
+       50 ppm/C (worst 44.0) but the sigma is 11.6 ppm/C. Both rows are unmet at the crossing
+       (RV-10) and listed in signoff/pending.
    * - RV-2
      - serious
      - Drift at the crossings: bcs HBTs with wcs resistors gave 38.1 ppm/C.
@@ -152,7 +153,8 @@ The findings are listed in the following table.
      - Two sweeps from 25 C at abstol=1e-14, and every npn13G2 with its thermal node.
        *Drift sweep under mismatch* and *Floating thermal nodes* in doc/failures name the
        samples that failed.
-     - drift_sweep, drift_smooth and their mismatch rows at every corner and in 40 samples.
+     - drift_sweep, drift_smooth and their mismatch rows at every corner and in the 16
+       samples a corner of the trim search.
        tests/test_measure.py holds a synthetic alternating sweep, not a recorded one.
    * - RV-8
      - minor
@@ -180,15 +182,18 @@ The findings are listed in the following table.
      - Drift over mismatch was run at tt only, while the crossing of bcs HBTs with wcs rppd
        tilts the nominal part by 32 ppm/C, so about one part in six of the crossing exceeds
        50 ppm/C.
-     - None in the circuit: QY's area draw sets the slope, and the trim of a2 is what brings
-       it in. The rows now run at both corners, and the model draws 2000 parts at every
-       corner.
-     - drift_mismatch and drift_mismatch_sigma with 40 samples at tt and at hbt_bcs_res_wcs,
-       every sample giving a figure (*Drift operating point under mismatch* in doc/failures),
-       and the model bench's yield at every corner (datasheet, sections 4 and 7). At the
-       crossing the worst sample is 60.7 ppm/C, 3 of 40 exceed 50 ppm/C and the sigma is
-       15.3 ppm/C; the model puts 15% of parts there above 50 ppm/C. Both rows stay unmet
-       stretch rows, listed in signoff/pending with their figures.
+     - None in the untrimmed circuit, where QY's area draw sets the slope. The rows now run
+       at both corners, and the model draws 2000 parts at every corner. The trim of a2
+       brings the trimmed part within 10 ppm/C (row trim_drift), but the rows stay judged
+       untrimmed.
+     - drift_mismatch and drift_mismatch_sigma with 16 samples at tt and 16 at
+       hbt_bcs_res_wcs, every sample giving a figure (*Drift operating point under
+       mismatch* and *Simulation time of the trim tree* in doc/failures), and the model
+       bench's yield at every corner (datasheet, sections 4 and 7). At the crossing the
+       worst sample is 60.3 ppm/C, 2 of 16 exceed 50 ppm/C and the sigma is 17.1 ppm/C. The
+       model puts 15% of parts there above 50 ppm/C. Both rows stay unmet stretch rows,
+       listed in signoff/pending with their figures. After the two-temperature trim every
+       one of the 32 samples is within 4.9 ppm/C.
    * - RV-11
      - serious
      - The noise and PSRR benches read only AC vectors, so a core that never started would
@@ -206,7 +211,7 @@ The findings are listed in the following table.
      - slow_hot is a corner of the main configuration. DR-4's premise that slow and cold
        gives the longest wake no longer holds, and the datasheet and README give the wake at
        every corner.
-     - every row at slow_hot in the sign-off. The wake there is 13.1 us, the longest of the
+     - every row at slow_hot in the sign-off. The wake there is 13.0 us, the longest of the
        five corners.
    * - RV-13
      - minor
@@ -217,12 +222,12 @@ The findings are listed in the following table.
        edge drags E1 down. Two DC lifts into E1 were tried first and broke operating points
        (*Start-up kick below ground* in doc/failures).
      - wake bench at every corner prints the lowest E1 after each EN edge, and the row
-       e1_low holds it at -100 mV or above. The lowest is -22 mV, at fast.
+       e1_low holds it at -100 mV or above. The lowest is -21 mV, at fast.
    * - RV-14
      - minor
-     - res_array ran on its schematic in the main sign-off. Its extraction leaves the 111
-       rppd films as floating nodes held by 1e15 Ohm, which slowed a drift run from 66 s to
-       9 min 20 s.
+     - res_array ran on its schematic in the main sign-off. Its extraction leaves every rppd
+       film as a floating node held by 1e15 Ohm (111 films then, 243 since the trim
+       segment), which slowed a drift run from 66 s to 9 min 20 s.
      - layout/film_caps.py, run by make layout, moves each film's capacitance onto its unit's
        terminals and drops the holds, and the main configuration simulates that netlist
        through the extracted key. The body capacitance is counted twice, which costs the
@@ -236,7 +241,7 @@ The findings are listed in the following table.
      - VBE equation with the card's depletion charge over VER, fitted for each role around
        its own currents (QY, QZ, BJT2), with finite beta, self-heating and leakage. Offsets,
        mirror ratios and resistor ratios come from block sweeps at the same corner.
-     - model row at every corner: 0.031 to 0.039 mV on the extracted core. The RPTAT fault
+     - model row at every corner: 0.041 to 0.060 mV on the extracted core. The RPTAT fault
        (one unit short) moves it to 7.7 to 7.8 mV and is caught.
 
 2 Review of the trim plan
@@ -245,8 +250,8 @@ The findings are listed in the following table.
 The plan for the trim of a2 was reviewed in the same way before it was built, and the TR rows
 below are its findings. TR-1 and TR-5 concern the trim register and its level shifters, which
 are not built yet. Until they are, the code enters the macro as seven VDD-level pins, and every
-testbench drives the middle code through 10 kOhm a pin. Figures are from the sign-off run that
-the datasheet names, or from the runs that the rows name.
+testbench drives the middle code through 10 kOhm a pin. Figures are from the clean-clone CI run
+of c3b8107, or from the runs that the rows name.
 
 .. list-table::
    :header-rows: 1
@@ -260,7 +265,7 @@ the datasheet names, or from the runs that the rows name.
    * - TR-1
      - serious
      - With VDDD absent or ramping after VDD, each level shifter keeps the state its latch
-       powered up in. A wrong MSB alone moves the tap 32 steps, and the worst code tilts the
+       powered up in. A wrong MSB alone moves the tap 64 steps, and the end codes tilt the
        part by about 200 ppm/C.
      - A detector in the VDD domain forces the middle code while VDDD is not good, and the
        shadow register has a power-on reset. Neither is built yet, because the register and
@@ -274,8 +279,9 @@ the datasheet names, or from the runs that the rows name.
      - The model trims 2000 draws at every corner. On transistors CI trims 16 samples at tt
        and at the crossing, whose untrimmed runs also carry the drift rows over mismatch, and
        make trim runs 40 samples at every corner outside CI.
-     - Rows trim_drift and trim_code_margin, the model bench's trim figures, CI's wall time,
-       and doc/trim.rst from make trim.
+     - Rows trim_drift and trim_code_margin (every one of the 32 samples within 4.9 ppm/C
+       after trim, codes 49 to 82), the model bench's trim figures and CI's wall time.
+       make trim has not been run yet, so doc/trim.rst does not exist.
    * - TR-3
      - minor
      - The knob's slope over value is steeper than the errors', so a code that restores VREF
@@ -304,7 +310,10 @@ the datasheet names, or from the runs that the rows name.
        the terminals counts it twice.
      - Kept, because signoff's extracted key needs half of Magic's capacitance. It is
        pessimistic for phase margin and wake.
-     - Rows pm_sum, pm_sum_trim and wake on the extracted res_array.
+     - Rows pm_sum, pm_sum_trim and wake on the extracted res_array. The amp_sum loop keeps
+       49.1 deg at the middle code and 48.0 deg at code 0, both at fast, over the runs that
+       converged. In this run the stability testbench found no operating point at the
+       crossing and at tt with code 127, so the margin rows give no verdict.
    * - TR-7
      - minor
      - The first return estimate put every return through one via and left two of them out
@@ -315,14 +324,15 @@ the datasheet names, or from the runs that the rows name.
      - serious
      - A segment placed between R3 of 16 and R4 of 24 units with its middle tap at X gives
        k = 1.456 at the middle code, about -30 ppm/C and -3.2 mV from the untrimmed part.
-     - R3 of 14 units, R4 of 22 units and a segment of 128 taps of 391 Ohm, so the middle
+     - R3 of 14 units, R4 of 22 units and a segment of 128 taps of 390.4 Ohm, so the middle
        code gives k = 1.5 exactly.
-     - Row ratio_r4_r3 of res_array.toml at the middle code, and every untrimmed row of the
-       main configuration at the middle code.
+     - Row ratio_r4_r3 of res_array.toml at the middle code (within -0.0086% on the
+       extracted array), and every untrimmed row of the main configuration at the middle
+       code.
    * - TR-9
      - minor
      - Only 2.8 uA of the 70 uA supply row is left at tt for the register side.
      - The trim path draws no static current: the tree's gates are driven by inverters, and
        no switch carries DC current.
-     - Row supply_current (67.2 uA at tt) and row disabled_current at 125 C. The detector
-       and the shifters come with the register.
+     - Row supply_current (67.2 uA at tt) and row disabled_current at 125 C (at most
+       7.1 nA, at fast). The detector and the shifters come with the register.

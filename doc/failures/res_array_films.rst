@@ -3,10 +3,13 @@ Floating rppd films in the extracted res_array
 
 Magic leaves the resistor film of every rppd in res_array as a node of its own, because the
 kit's Magic tech file counts the resistor layer in its poly capacitance rules and ext2spice
-writes that node as no device terminal. The extracted array holds 111 such nodes, one for each
-of the 107 units and 4 dummies. Each carries about 9 fF: about 6 fF to VSS, about 1.5 fF to each
-neighbouring film and a few tens of aF to the heads and the tracks that cross it. The sign-off
-tool holds each of them to ground through 1e15 Ohm. The nodes change no DC figure, but they
+writes that node as no device terminal. The extracted array with its fine segment holds 243
+such nodes, one for each of the 103 units, 4 unit dummies, 128 taps and 8 tap dummies, and
+their capacitors add up to 920.0 fF. Before the segment the array held 111 films (107 units
+and 4 dummies), each carrying about 9 fF: about 6 fF to VSS, about 1.5 fF to each neighbouring
+film and a few tens of aF to the heads and the tracks that cross it. That breakdown has not
+been taken again for the films of the present array. The sign-off tool holds each film to
+ground through 1e15 Ohm. The nodes change no DC figure, but they
 slow every run severalfold.
 
 The fix is layout/film_caps.py, which ``make layout`` runs after ``signoff extract
@@ -20,22 +23,27 @@ must be at least twice that of any other unit. A head on the substrate's net (a 
 foot on VSS) tells nothing, because every film couples to that net, and such units are placed
 by their other terminal and by the count of films and units on each pair of nets, which must
 agree. The script stops on any film it cannot place and on any line it does not read. Its
-placement agrees with the device positions of Magic's own extraction for every unit. The
-netlist matches the schematic and keeps 1043.6 of Magic's 1045.9 fF, so signoff accepts it
-through the cell's extracted key.
+placement agrees with the device positions of Magic's own extraction for every unit. In the
+clean-clone CI run of c3b8107 it placed all 243 films, moved 920.0 fF and dropped 232 shares
+of 3.29 fF in all that would have joined a node to itself. The netlist matches the schematic
+and keeps 1802.5 of the 1805.8 fF of Magic's extraction, so signoff accepts it through the
+cell's extracted key.
 
 The kit's rppd model already carries the body capacitance of each unit, and postsim=1 removes
-only the heads' share, so the moved film capacitance counts the body twice, about 0.36 pF more
-on R3 and R4 together. This is kept, because the extracted key requires at least half of
+only the heads' share, so the moved film capacitance counts the body twice. Before the segment
+that was about 0.36 pF more on R3 and R4 together, and the figure has not been taken again for
+R3, R4 and the segment. This is kept, because the extracted key requires at least half of
 Magic's capacitance, and it changes no DC figure. It is pessimistic for the amp_sum loop,
-which loses 5.8 deg of phase margin at tt against the extraction with the films held. The wake
-at tt came out 0.15 us shorter with the films moved, so the double count is not pessimistic
-for the wake there.
+which lost 5.8 deg of phase margin at tt against the extraction with the films held, in the
+runs of the table below. The wake at tt came out 0.15 us shorter with the films moved, so the
+double count is not pessimistic for the wake there.
 
 The runs are ``signoff sim`` at tt (drift with ``--samples 0``) and are listed in the table
-below. The first three are from row RV-14 of the design review. The others were made later, two
-at a time beside other work on the same machine, so their times compare only with each other. The drift and VREF columns are the drift run's figures at tt. The rc extraction,
-whose units carry postsim=1 and the straps' wire resistance, moves VREF by 0.03 mV and the
+below. Every run in it was made on the array before its fine segment, and none was repeated
+on the present array. The first three are from row RV-14 of the design review. The others were
+made later, two at a time beside other work on the same machine, so their times compare only
+with each other. The drift and VREF columns are the drift run's figures at tt. The rc
+extraction, whose units carry postsim=1 and the straps' wire resistance, moves VREF by 0.03 mV and the
 drift by 0.3 ppm/C against the schematic, with the films held or moved alike.
 
 ==================================  ========  =======  =========  =======  =======  =======  ==========
@@ -51,4 +59,7 @@ rc extraction, films held           299.7 s   149.8 s  451.1 s    4.9895   0.400
 rc extraction, films moved          66.7 s    32.6 s   103.1 s    4.9895   0.40023  9.765    52.7
 ==================================  ========  =======  =========  =======  =======  =======  ==========
 
-With the films moved, the stability run at the fast corner gives 51.6 deg for the amp_sum loop.
+In the clean-clone CI run of c3b8107, with the segment, the tree and the films moved, the
+amp_sum loop has 50.5 deg of phase margin at tt and 49.1 deg at fast, its worst corner
+(stability bench, extracted core, middle code). That run found no operating point at the
+crossing, so the row gave no verdict there.

@@ -2,11 +2,13 @@
 
 amber-ref is a power-gated, curvature-corrected voltage reference of about 0.40 V on IHP
 SG13G2, for automotive sensor-interface and ADC chips. It forms VREF = VBE1 + a2·VBE2 with
-a2 = -0.6 set by a ratio of rppd unit counts. BJT1 (QY) runs at a PTAT current and BJT2 at a
-constant current derived from VREF itself, so the logarithmic curvature of the two base-emitter
-voltages cancels and the reference needs no trim. It runs from 3.0 to 3.6 V over -40 to 125 C
-and wakes within 13.1 us of EN rising (wake bench, slow_hot corner, extracted core, sign-off
-run of 2026-12-25).
+a2 = -0.6 set at the middle code by a ratio of rppd unit and tap counts. BJT1 (QY) runs at a
+PTAT current and BJT2 at a constant current derived from VREF itself, so the logarithmic
+curvature of the two base-emitter voltages cancels. It runs from 3.0 to 3.6 V over -40 to
+125 C and wakes within 13.0 us of EN rising (wake bench, slow_hot corner, extracted core,
+clean-clone CI run of c3b8107). A one-time trim of a2 through a 7-bit code, computed from two
+readings at 27 C and 125 C, removes the tilt that mismatch leaves. The rows of the
+specification are judged untrimmed at the middle code.
 
 Every block is a hand-written SPICE subcircuit on the kit's sg13_hv MOS, npn13G2, rppd and
 cap_cmim devices. The two arrays of the core, hbt_array and res_array, are drawn by
@@ -25,19 +27,23 @@ EN ──> en_buf ──> ENH, ENB ──> power-down switches of every block
                                 charge into E1 through 0.1 pF as the kick starts
 ptat_core   24:1 PMOS mirror and loop amplifier on PG
             QY (3 x npn13G2) at E1 = VBE1;  QZ (8 x npn13G2) + RPTAT at BZ
-amp_sum     + E1, - X;   R3 (B2 to X), R4 (X to VBG)      VBG = 2.5 VBE1 - 1.5 VBE2
-res_array   R1 (VBG to VREF), R2 (VREF to VSS)            VREF = VBG / 2.5
+amp_sum     + E1, - X;   R3 (B2 to Tc), R4 (Tc to VBG)    VBG = 2.5 VBE1 - 1.5 VBE2 at code 64
+            0.25 pF cap_cmim feedforward from VBG to X
+res_array   R3 = 14 units (B2 to T128), fine segment RS of 128 taps (T128 to T0),
+            R4 = 22 units (T0 to VBG)
+            R1 (VBG to VREF), R2 (VREF to VSS)            VREF = VBG / 2.5
+trim_tree   TRIM0..TRIM6 select tap Tc for code c into X, 7 NMOS switches in series
 gm_ref      forces VREF across R5, IT = 1.46 uA, I2 = IT/10 into C2
 amp_vbe2    + C2 (BJT2 collectors), - = out = B2 (BJT2 bases), so IC2 = I2 and B2 = VBE2
 hbt_array   QY, QZ, BJT2 (8 x npn13G2) and 26 dummies, drawn
-res_array   RPTAT and R1 to R5 from 107 rppd units and 4 dummies, drawn
+res_array   RPTAT, R1 to R5 and RS from 103 units, 4 dummies, 128 taps and 8 tap dummies, drawn
 star point  QY's and BJT2's emitters and the feet of RPTAT, R2 and R5 return on ports
             of their own (VSSQY, VSSQ2, VSSPT, VSSR2, VSSR5), joined to VSS in the top level
 ```
 
 ## 2 Pins
 
-The macro has the four pins listed below.
+The macro has the eleven pins listed below.
 
 | Pin  | Direction | Description |
 |------|-----------|-------------|
@@ -45,66 +51,88 @@ The macro has the four pins listed below.
 | VSS  | ground    | substrate and common ground |
 | EN   | input     | VDD-level enable, asserted high; low powers the macro down and pulls VREF to VSS |
 | VREF | output    | reference, divider tap of 120 kOhm source resistance, for MOS gate loads |
+| TRIM0..TRIM6 | input | VDD-level trim code, LSB first (code c is the sum of TRIMi·2^i); must be driven, and written only with EN low; code 64 (TRIM6 high) is the untrimmed design point |
 
 ## 3 Results
 
-The figures below come from the second sign-off run of 2026-12-25 in CI's clean clone
-(`signoff run` on each configuration), with the bench named in each row. In
-signoff/amber_ref.toml both arrays are extracted from their drawn layout, which this README
-calls the extracted core, and every other block is on its schematic. Each figure is the worst
-over the corners and conditions that the row is judged at: tt (3.3 V, 27 C), slow (ss with wcs
-passives and HBTs, 3.0 V, -40 C), fast (ff with bcs, 3.6 V, 125 C), the crossing
-hbt_bcs_res_wcs (tt MOS with bcs HBTs and wcs passives, 3.3 V, 27 C) and slow_hot (as slow, at
-125 C).
+The figures below come from the clean-clone CI run of c3b8107 (CI job .ci/run in a fresh clone
+with an empty HOME on 8 cores, 2026-12-25, `signoff run` on each configuration), with the bench
+named in each row. In signoff/amber_ref.toml both arrays are extracted from their drawn layout,
+which this README calls the extracted core, and every other block is on its schematic. Each
+figure is the worst over the corners and conditions that the row is judged at: tt (3.3 V,
+27 C), slow (ss with wcs passives and HBTs, 3.0 V, -40 C), fast (ff with bcs, 3.6 V, 125 C), the
+crossing hbt_bcs_res_wcs (tt MOS with bcs HBTs and wcs passives, 3.3 V, 27 C) and slow_hot (as
+slow, at 125 C). The specification states that this product has no trim, so its rows are judged
+untrimmed, with the code pins at the middle code 64. Only the trim rows, which are the
+project's own, judge other codes or the trimmed part.
 
 | Row | Limit | Figure | Where | Source and bench |
 |-----|-------|--------|-------|------------------|
-| Drift, box method | at most 50 ppm/C | 32.3 ppm/C | crossing, 3.6 V | extracted core, drift |
-| Drift at tt (stretch) | at most 20 ppm/C | 4.8 ppm/C | tt, 3.3 V | extracted core, drift |
-| Drift over mismatch, every sample (own, stretch) | at most 50 ppm/C | 60.7 ppm/C, not met | crossing, sample 4 of 40 (tt: 43.5) | extracted core, drift |
-| Drift sigma over mismatch (own, stretch) | at most 8 ppm/C | 15.3 ppm/C, not met | crossing, 40 samples (tt: 9.2) | extracted core, drift |
-| Drift sweep against settled wakes (own) | at most 0.05 mV | 0.00012 mV | 80 samples and every corner | extracted core, drift |
-| Drift sweep, second difference (own) | at most 0.1 mV | 0.018 mV | 80 samples and every corner | extracted core, drift |
-| 1-sigma spread at 27 C | at most 2% | 0.56% (40 samples) | tt | extracted core, vref27 |
-| Wake, last exit from the 1% band | at most 20 us | 13.1 us | slow_hot | extracted core, wake |
-| Wake after 1 us EN low (own) | at most 20 us | 11.3 us | slow_hot | extracted core, wake |
-| Wake after 10 us EN low (own) | at most 20 us | 13.0 us | slow_hot | extracted core, wake |
-| Lowest E1 after an EN edge (own) | at least -100 mV | -22.2 mV | fast | extracted core, wake |
-| Recovery after a 10 us supply ramp (own) | at most 20 us | 11.6 us | slow_hot | extracted core, supply |
-| Recovery after a dip to 1.0 V (own) | at most 20 us | 0.86 us | slow | extracted core, supply |
+| Drift, box method | at most 50 ppm/C | 31.0 ppm/C | crossing, 3.6 V | extracted core, drift |
+| Drift at tt (stretch) | at most 20 ppm/C | 4.1 ppm/C | tt, 3.3 V | extracted core, drift |
+| Drift over mismatch, every sample (own, stretch) | at most 50 ppm/C | 60.3 ppm/C, not met | crossing, sample 4 of 16 (tt: 44.0) | extracted core, trim search untrimmed |
+| Drift sigma over mismatch (own, stretch) | at most 8 ppm/C | 17.1 ppm/C, not met | crossing, 16 samples (tt: 11.6) | extracted core, trim search untrimmed |
+| Drift sweep against settled wakes (own) | at most 0.05 mV | 0.00010 mV | 32 samples and every corner | extracted core, drift and trim |
+| Drift sweep, second difference (own) | at most 0.1 mV | 0.018 mV | 32 samples and every corner | extracted core, drift and trim |
+| 1-sigma spread at 27 C | at most 2% | 0.57% (40 samples) | tt | extracted core, vref27 |
+| Wake, last exit from the 1% band | at most 20 us | 13.0 us | slow_hot | extracted core, wake |
+| Wake after 1 us EN low (own) | at most 20 us | 11.3 us | slow | extracted core, wake |
+| Wake after 10 us EN low (own) | at most 20 us | 12.9 us | slow_hot | extracted core, wake |
+| Lowest E1 after an EN edge (own) | at least -100 mV | -21.3 mV | fast | extracted core, wake |
+| Recovery after a 10 us supply ramp (own) | at most 20 us | 11.5 us | slow_hot | extracted core, supply |
+| Recovery after a dip to 1.0 V (own) | at most 20 us | 1.75 us | slow_hot | extracted core, supply |
 | Supply current | at most 70 uA | 67.2 uA | tt | extracted core, iq |
-| Disabled current at 125 C (stretch) | at most 100 nA | 4.9 nA | fast | extracted core, iq |
-| Noise at 1 kHz | at most 250 nV/rtHz | 185 nV/rtHz | slow, 125 C | extracted core, noise |
-| PSRR at 100 Hz | at least 50 dB | 80.4 dB | fast | extracted core, psrr |
+| Disabled current at 125 C (stretch) | at most 100 nA | 7.1 nA | fast | extracted core, iq |
+| Noise at 1 kHz | at most 250 nV/rtHz | 186 nV/rtHz | slow, 125 C | extracted core, noise |
+| PSRR at 100 Hz | at least 50 dB | 80.2 dB | fast | extracted core, psrr |
 | VREF after EN rises, tt | 0.25 to 0.60 V | 0.4002 V | tt | extracted core, wake |
 | VREF after EN rises | 0.25 to 0.60 V | 0.3968 to 0.4031 V | every corner | extracted core, wake |
 | VREF after a 1 ms supply ramp | 0.25 to 0.60 V | 0.3968 to 0.4031 V | every corner | extracted core, startup |
-| Phase margin, PTAT loop | at least 45 deg | 64.6 deg | fast | extracted core, stability |
-| Phase margin, amp_vbe2 loop | at least 45 deg | 78.9 deg | slow | extracted core, stability |
-| Phase margin, amp_sum loop | at least 45 deg | 51.5 deg | fast | extracted core, stability |
-| Phase margin, gm_ref loop | at least 45 deg | 74.1 deg | slow | extracted core, stability |
-| Model against transistors | at most 0.5 mV | 0.039 mV | fast | model against the extracted core, model |
+| Phase margin, PTAT loop | at least 45 deg | 64.6 deg, not judged | fast | extracted core, stability |
+| Phase margin, amp_vbe2 loop | at least 45 deg | 79.7 deg, not judged | slow | extracted core, stability |
+| Phase margin, amp_sum loop | at least 45 deg | 49.1 deg, not judged | fast | extracted core, stability |
+| Phase margin, gm_ref loop | at least 45 deg | 73.8 deg, not judged | slow | extracted core, stability |
+| Model against transistors | at most 0.5 mV | 0.060 mV | fast | model against the extracted core, model |
 | BJT2 leakage share at 125 C (own) | at most 0.5% | 0.47% | every corner | device bench, dev_leak |
+| Drift after the two-temperature trim, every sample (own) | at most 10 ppm/C | 4.9 ppm/C | crossing, sample 2 of 16 (tt: 4.7) | extracted core, trim search |
+| Trim code, every sample (own) | 4 to 123 | 49 to 82 | tt and crossing, 32 samples | extracted core, trim search |
+| Trimmed drift sweep, second difference (own) | at most 0.1 mV | 0.019 mV | 32 samples | extracted core, trim search |
+| Code step as a change of slope (own) | at most 5 ppm/C | 4.3 ppm/C | tt | extracted core, trim_step |
+| Smallest VREF step between adjacent codes (own) | at least 0 mV | 0.266 mV | tt, 14 pairs at the code carries | extracted core, trim_step |
+| Slope range on either side of code 64 (own) | at least 100 ppm/C | 142.5 ppm/C | slow | extracted core, trim_range |
+| X against its tap from the tree's leakage at 125 C (own) | at most 100 uV | 2.0 uV | slow, codes 0, 64 and 127 | tree on its schematic, dev_tree |
+| Phase margin, amp_sum loop at codes 0 and 127 (own) | at least 45 deg | 48.0 deg, not judged | fast, code 0 | extracted core, stability |
+| Noise at 1 kHz at codes 0 and 127 (own) | at most 250 nV/rtHz | 209 nV/rtHz | slow, 125 C, code 127 | extracted core, noise |
+
+In this run the stability testbench found no operating point at the crossing (middle code)
+and at tt with code 127, so the five phase-margin rows give no verdict. Their figures above are
+the worst of the runs that converged, four corners at the middle code and nine of the ten runs
+at the end codes, read from the runs' own logs. The run of 0989a28 before it converged at the
+crossing and at tt with code 127, with margins that are not the worst.
 
 The datasheet, doc/datasheet.rst, gives every row with its corner, the model's figures beside
 the transistors' (error budget, 2000-draw yield at every corner, noise by source), the wake
-stages, the supply current across temperature, the layout and the later trim of a2.
+stages, the supply current across temperature, the layout and the trim of a2.
 
-The worst drift at tt, slow, fast and slow_hot is 4.9, 13.7, 14.6 and 13.7 ppm/C, and the wake
-time 9.6, 11.5, 6.8 and 13.1 us. The crossing of bcs HBTs with wcs resistors gives 32.3 ppm/C
-and a wake of 10.8 us. The slowest wake is at slow_hot, where the PTAT-derived currents are
+The worst drift at tt, slow, fast and slow_hot is 4.2, 15.0, 13.9 and 15.0 ppm/C, and the wake
+time 9.5, 12.0, 6.8 and 13.0 us. The crossing of bcs HBTs with wcs resistors gives 31.0 ppm/C
+and a wake of 10.7 us. The slowest wake is at slow_hot, where the PTAT-derived currents are
 weakest and the loop amplifier of the PTAT core charges its compensation slowest. The noise is
-177 nV/rtHz at tt and 185 nV/rtHz at slow, both at 125 C. Every other crossing, run outside CI
+179 nV/rtHz at tt and 186 nV/rtHz at slow, both at 125 C. Every other crossing, run outside CI
 before slow_hot became a sign-off corner, is recorded in doc/crossings.rst. BJT2 runs between
 0.68 and 0.38 V, below the range for which the npn13G2 card is fitted, so every drift figure
 rests on the card's temperature parameters extrapolated there (*Derivation of a2, the density
 ratio and VREF*, section 6).
 
-Over mismatch, every one of 40 samples at tt stays within 50 ppm/C, but 3 of 40 at the crossing
-do not, and the drift sigma misses the aim of 8 ppm/C at both. The model's 2000 draws put
-0.25% of parts above 50 ppm/C at tt and 15% at the crossing. Both rows are stretch rows, unmet
-after three recorded trades of instance counts (same document, section 9), and the trim of a2
-that follows is what brings them in.
+Over mismatch and untrimmed at the middle code, every one of 16 samples at tt stays within
+50 ppm/C, but 2 of 16 at the crossing do not, and the drift sigma misses the aim of 8 ppm/C at
+both. The model's 2000 draws put 0.8% of parts above 50 ppm/C at tt and 15% at the crossing.
+Both rows are stretch rows, unmet after three recorded trades of instance counts (same
+document, section 9). The one-time trim reads VREF at the middle code after a soak at 27 C and
+after a soak at 125 C, and model/trim.py turns the difference into a code (same document,
+section 11). On the extracted core it brings every one of the 32 samples within 4.9 ppm/C, with
+codes from 49 to 82. The code is written with EN low, and until the trim register is built it
+enters on the seven code pins.
 
 The drawn arrays are listed below, with figures from their own configurations in the same run.
 Each return that carries signal current leaves its array on a port of its own, and
@@ -113,7 +141,7 @@ layout/draw_core.py prints its resistance from the drawn geometry.
 | Array | Devices | Size | DRC | LVS | Own row | Returns |
 |-------|---------|------|-----|-----|---------|---------|
 | hbt_array | 3 QY, 8 QZ, 8 BJT2, 26 dummies | 71.3 by 43.0 um, 3062 um2 | no error | match | delta-VBE over VT ln(density ratio) 1.018 to 1.043, limit 1.00 to 1.06 | VSSQY 0.27 Ohm, VSSQ2 8.5 Ohm |
-| res_array | 107 units, 4 dummies | 90.6 by 117.6 um, 10650 um2 | no error | match | R4/R3 within -0.0036%, limit 0.1% | VSSPT 9.2, VSSR2 6.6, VSSR5 5.8 Ohm |
+| res_array | 103 units, 4 dummies, 128 taps, 8 tap dummies | 95.25 by 163.85 um, 15606 um2 | no error | match | R4/R3 at the middle code within -0.0086% (fast) to +0.0045%, limit 0.1% | VSSPT 9.335, VSSR2 6.861, VSSR5 7.699 Ohm |
 
 The top level joins the five returns to VSS at one star point, through resistors that carry
 an estimated top-level wire and, for hbt_array, the drawn return (*Derivation of a2, the
@@ -147,19 +175,22 @@ build/netlists/res_array.spice through layout/film_caps.py, which moves each rpp
 capacitance onto its unit's terminals. `make signoff` runs `make layout` and the sign-off of
 the whole reference, which simulates both drawn arrays. `make crossings` runs each
 block's shortest bench at the crossing corners outside CI and writes doc/crossings.rst. `make
-plots` draws the datasheet's curves again from the last sign-off run (after `python3 -m pip
-install -r doc/requirements.txt`, which adds matplotlib), and `make cells` writes
-cells/res_array.sp again from cells/gen_res_array.py. doc/plot_layout.py draws
-the layout images from the GDS.
+trim` runs the trim search on 40 mismatch samples at every corner outside CI and writes
+doc/trim.rst through benches/trim_report.py. `make plots` draws the datasheet's curves again
+from the last sign-off run (after `python3 -m pip install -r doc/requirements.txt`, which adds
+matplotlib), and `make cells` writes cells/res_array.sp and cells/trim_tree.sp again from
+cells/gen_res_array.py and cells/gen_trim_tree.py. doc/plot_layout.py draws the layout images
+from the GDS.
 
 The macro can be placed in an xschem schematic from cells/amber_ref.sym once the root of
 this repository is on xschem's symbol search path, by
 `append XSCHEM_LIBRARY_PATH :/path/to/amber-ref` in the user's xschemrc or by the same
-command given with `--tcl`. The symbol netlists as one X line calling amber_ref with its pins in the order VDD, VSS, EN and
-VREF, and it writes no subcircuit of its own. The deck must therefore include the macro, its
-blocks and the kit's models, as in the lines below for the typical corner. ngspice finds the
-model files through the kit's .spiceinit, which must be placed beside the deck with
-PDK=ihp-sg13g2 set. tests/cases/amber_ref_top.sch is a one-instance example.
+command given with `--tcl`. The symbol netlists as one X line calling amber_ref with its pins
+in the order VDD, VSS, EN, VREF and TRIM0 to TRIM6, and it writes no subcircuit of its own. The
+code pins must be driven, with the middle code 64 (TRIM6 high) for the untrimmed part. The deck
+must therefore include the macro, its blocks and the kit's models, as in the lines below for
+the typical corner. ngspice finds the model files through the kit's .spiceinit, which must be
+placed beside the deck with PDK=ihp-sg13g2 set. tests/cases/amber_ref_top.sch is a one-instance example.
 
 ```
 .lib cornerMOShv.lib mos_tt
@@ -174,6 +205,7 @@ PDK=ihp-sg13g2 set. tests/cases/amber_ref_top.sch is a one-instance example.
 .include cells/gm_ref.sp
 .include cells/hbt_array.sp
 .include cells/res_array.sp
+.include cells/trim_tree.sp
 .include cells/amber_ref.sp
 ```
 
@@ -186,47 +218,66 @@ three configurations in signoff/:
 
 | Configuration | Kind | What it judges |
 |---------------|------|----------------|
-| amber_ref.toml | models | every row of the specification and the project's own rows, with the locked limits, on the whole circuit with both arrays extracted, and the model bench; plants the R3/R4 exchange and RPTAT one unit short |
+| amber_ref.toml | models | every row of the specification and the project's own rows, with the locked limits, on the whole circuit with both arrays extracted, and the model bench; plants the R3/R4 exchange, RPTAT one unit short and the code lines TRIM0 and TRIM1 swapped at the tree's instance |
 | hbt_array.toml | analog | DRC, LVS and extraction of the drawn hbt_array, and its delta-VBE row |
-| res_array.toml | analog | DRC, LVS and extraction of the drawn res_array, and its R4/R3 row; plants a layout fault (port vias left out) |
+| res_array.toml | analog | DRC, LVS and extraction of the drawn res_array, and its R4/R3 row at the middle code; plants a layout fault (port vias left out) |
 
 Each runs its benches at tt, slow and fast. amber_ref.toml adds the crossing hbt_bcs_res_wcs
 and slow_hot as corners of its own, draws 40 fixed-seed mismatch samples at tt for the spread
-row and 40 at tt and at the crossing for the drift-mismatch rows, and runs the model bench,
-with its own fixed-seed mismatch runs and its 2000-draw yield, at every corner. The last line
-of each run is its verdict, and only SIGNOFF PASS is signed off. signoff/pending lists the two
-drift-mismatch rows, which are stretch rows, unmet after three recorded attempts, and one row
-whose reason starts with 'tool:': the tool's extraction gives the wiring of an npn13G2 no
-resistance, so the drawn return resistances that layout/draw_core.py prints, and the drift
-runs with them, stand in. The locked limits also hold five rows of the trim register (its
-self-checking bench, its reset test and the kit's OpenROAD flow). The register is not built
-yet, so those rows stand open in signoff/pending, beside the project's own rows for the trim
-of a2, the register and its planted logic fault, and amber_ref.toml ends SIGNOFF OPEN until
-they are met.
+row, and runs the trim search on 16 fixed-seed samples at tt and 16 at the crossing. The
+search's untrimmed run, the drift testbench with its check wakes at the middle code, carries the
+drift-mismatch rows, and its trimmed run carries trim_drift and trim_code_margin. The model
+bench, with its own fixed-seed mismatch runs, its 2000-draw yield and its trim of the same
+draws, runs at every corner. Every testbench drives the code pins through 10 kOhm each, at the
+middle code unless the row sets another. The last line of each run is its verdict, and only
+SIGNOFF PASS is signed off. signoff/pending lists the two drift-mismatch rows, which are
+stretch rows unmet after three recorded attempts, and one row whose reason starts with
+'tool:': the tool's extraction gives the wiring of an npn13G2 no resistance, so the drawn
+return resistances that layout/draw_core.py prints, and the drift runs with them, stand in. The
+locked limits also hold five rows of the trim register (its self-checking bench, its reset test
+and the kit's OpenROAD flow). The register is not built yet, so those rows stand open in
+signoff/pending, beside the project's own rows for the register and its planted logic fault,
+and amber_ref.toml ends SIGNOFF OPEN until they are met.
 
-The tool's extraction of res_array leaves each of the 111 rppd films as a node of its own,
-held to ground by 1e15 Ohm, and those nodes made a drift run about eight times slower. `make
-layout` therefore writes the project's own netlist of the extracted array, with each film's
-capacitance moved onto its unit's two terminals (layout/film_caps.py), and the main
-configuration simulates it through the cell's `extracted` key. That netlist counts the body
-capacitance of each unit twice, because the kit's rppd model carries it too. The double count
-changes no DC figure and costs the amp_sum loop about 6 degrees of phase margin (*Floating
-rppd films in the extracted res_array*, doc/failures).
+Every run uses ngspice's KLU solver (`[spice] options = "reltol=1e-4 klu"`), because with the
+tree's 254 switches an iteration under Sparse cost 4.7 times as much as before. ngspice runs no noise
+analysis under KLU, so the noise testbench and the model's noise point keep Sparse. Where KLU
+finds no operating point, the trim search and the model bench run the deck again under Sparse.
+The stability testbench runs under Sparse, because under KLU its operating point failed in one
+or two of its 15 runs in every clean clone, at corners and codes that changed from one clone to
+the next, with or without a gmin of 1e-10 S (*Simulation time of the trim tree*, doc/failures).
+
+The tool's extraction of res_array leaves each of its 243 rppd films as a node of its own, held
+to ground by 1e15 Ohm, and such nodes had made a drift run about eight times slower before the
+segment was added. `make layout` therefore writes the project's own netlist of the extracted
+array, with each film's capacitance moved onto its unit's two terminals (layout/film_caps.py,
+920.0 fF moved), and the main configuration simulates it through the cell's `extracted` key.
+That netlist counts the body capacitance of each unit twice, because the kit's rppd model
+carries it too. The double count changes no DC figure and cost the amp_sum loop about 6 degrees
+of phase margin in a run before the segment was added (*Floating rppd films in the extracted
+res_array*, doc/failures).
 
 .ci/run is the CI job. It installs its system and Python packages, runs the tests with `make
 test`, draws the arrays and builds the extracted res_array with `make layout`, runs `signoff
 run` on each configuration in signoff/ (the two array configurations beside the main one),
-and prints signoff/pending. A SIGNOFF FAIL fails CI. Its clean-clone run of the current
-sources on 2026-12-25 took 754 s on 8 cores with an empty HOME. Both array configurations
-ended SIGNOFF PASS and the main one SIGNOFF OPEN, with only the trim register's five rows
-open, and every figure equalled that of the second run to the digits that the tables above
-quote. That meets the specification's aim of 30 minutes and the project's own aim of 20. The
-same sources had taken 1523 s while the configuration raised ngspice's iteration limits to
-1000, because the operating point of the whole circuit then spent thousands of iterations in
-failed attempts before it converged (*Operating-point iteration limits*, doc/failures). Most
-of the run is still the 80 drift runs over mismatch on the extracted core, which keep the
-Sparse solver because KLU failed operating points (*Drift operating point under mismatch*,
-doc/failures).
+and prints signoff/pending. A SIGNOFF FAIL fails CI. Its clean-clone run of c3b8107 on
+2026-12-25 took 2234 s (37 minutes) on 8 cores with an empty HOME, which misses the project's
+own aim of 25 minutes and the specification's aim of 30 minutes. The trim tree's 254 switches
+and their inverters made every iteration several times as costly, and where KLU finds no
+operating point the trim search runs the part again under Sparse, which took up to 14 minutes
+for one part (*Simulation time of the trim tree*, doc/failures). Both array configurations
+ended SIGNOFF PASS. The main one ended SIGNOFF FAIL, because the stability testbench, then with
+its gmin of 1e-10 S, found no operating point at the crossing and at tt with code 127, although
+it converged at slow_hot and code 0. Every other figure equalled that of the run of 0989a28 to
+the digits quoted here. The runs of d0bf87e and 0989a28 before it took 2455 s and 2212 s and
+ended SIGNOFF FAIL as well, the first on the wake testbench at fast and the stability
+testbench at slow_hot and code 0, the second on the stability testbench alone. `make trim`,
+which runs the trim search on 40 samples at every corner, exists but has not been run yet, so
+doc/trim.rst does not exist yet.
+
+The stability testbench was then moved to Sparse (commit ea49af2). Its clean-clone CI run was
+started but had not ended when these documents were written, so no run of ea49af2 has shown
+CI green yet, and the figures above stay those of c3b8107.
 
 ## 6 Repository
 
@@ -234,10 +285,10 @@ The folders of the project are listed below.
 
 | Folder | Contents |
 |--------|----------|
-| cells/ | one SPICE subcircuit a block, the top level amber_ref.sp, the generator of res_array.sp, and the xschem symbol amber_ref.sym |
+| cells/ | one SPICE subcircuit a block, the top level amber_ref.sp, the generators of res_array.sp and trim_tree.sp, and the xschem symbol amber_ref.sym |
 | layout/ | draw_core.py, which draws both arrays from the kit's cells, and film_caps.py, which builds the netlist of the extracted res_array that the sign-off simulates |
-| benches/ | plain ngspice testbenches, benches/measure.py, which turns their tables into figures, and the crossing runs |
-| model/ | the Python model (equations, fit, VREF solution, error budget, yield, noise), its bench and decks, the shared reader of ngspice tables, and derive.py, the derivation step of the dev_vbe bench |
+| benches/ | plain ngspice testbenches, among them the trim search (trim.py) and the code-step, range and tree-leakage benches, benches/measure.py, which turns their tables into figures, benches/trim_report.py, and the crossing runs |
+| model/ | the Python model (equations, fit, VREF solution, error budget, yield, noise, trim), the trim procedures in trim.py, its bench and decks, the shared reader of ngspice tables, and derive.py, the derivation step of the dev_vbe bench |
 | signoff/ | the three sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest cases, their inputs in tests/cases/ and the planted faults in tests/faults/ |
-| doc/ | datasheet, derivation, design review, crossing runs, failure notes, the datasheet's curves and the layout images |
+| doc/ | datasheet, derivation, design review, crossing runs, failure notes, the datasheet's curves, the layout images, and doc/trim.rst once `make trim` has run |
