@@ -2,28 +2,40 @@
 amber-ref datasheet
 =========================
 
-amber-ref is a power-gated voltage reference of 0.400 V on IHP SG13G2. It forms
-VREF = VBE1 + a2·VBE2 with a2 = -0.6, set by ratios of rppd unit counts. QY (BJT1) runs at a
-PTAT current and BJT2 at a constant current taken from VREF itself, so the curvature of the two
-base-emitter voltages cancels and the reference needs no trim. It runs from 3.0 to 3.6 V over
--40 to 125 C, and EN powers it down to a few nanoamperes and wakes it within 13.1 us.
+amber-ref is a power-gated voltage reference of 0.400 V on IHP SG13G2. It forms VREF = VBE1 +
+a2·VBE2 with a2 = -0.6 at the middle trim code, set by ratios of rppd resistors. QY (BJT1) runs
+at a PTAT current and BJT2 at a constant current taken from VREF itself, so the curvature of
+the two base-emitter voltages cancels. It runs from 3.0 to 3.6 V over -40 to 125 C, and EN
+powers it down to a few nanoamperes and wakes it within 13.0 us. The rows of the specification
+are judged untrimmed, at the middle code. A one-time trim of a2, set from two readings at 27
+and 125 C, removes the tilt that process and mismatch leave (section 10).
+
+amp_sum holds X, a tap of the string from B2 (VBE2) to VBG, at E1 (VBE1). R3 runs from B2 and
+R4 to VBG, with 14 and 22 rppd units and a fine segment of 128 short taps between them. A 7-bit
+code selects the tap that feeds X through a tree of switches, and the middle code gives R4/R3 =
+1.5, so VBG = 2.5·VBE1 - 1.5·VBE2 there. R1 and R2 divide VBG by 2.5 down to VREF. The top
+level cells/amber_ref.sp holds the block instances, the tree, a 0.25 pF cap_cmim from VBG to X,
+the return resistors and estimated wire loads. The capacitor takes X along with VBG above the
+pole that the tree's capacitance adds to the string, which keeps the phase margin of the
+amp_sum loop (section 10).
 
 Every figure below names its source. *Extracted core* means the whole circuit in ngspice with
-hbt_array and res_array extracted from their drawn layout and every other block on its
-schematic with estimated wire loads. *Model* means the Python model of model/, fitted at the
-same corner. Unless a row says otherwise, figures come from the second sign-off run in CI's
-clean clone of 2026-12-25, which ran ``signoff run`` on each configuration in signoff/, with
-the bench named in the row.
+hbt_array and res_array extracted from their drawn layout and every other block, the trim tree
+among them, on its schematic with estimated wire loads. *Model* means the Python model of
+model/, fitted at the same corner. Unless a row says otherwise, figures come from the
+clean-clone CI run of c3b8107, which ran ``signoff run`` on each configuration in signoff/,
+with the bench named in the row. Every testbench holds the code at 64 unless a row names
+another.
 
 1 Pins
 ======
 
-The macro has the four pins listed below. The xschem symbol cells/amber_ref.sym carries them
+The macro has the eleven pins listed below. The xschem symbol cells/amber_ref.sym carries them
 in the same order.
 
 .. list-table::
    :header-rows: 1
-   :widths: 10 12 60
+   :widths: 14 12 60
 
    * - Pin
      - Direction
@@ -40,6 +52,11 @@ in the same order.
    * - VREF
      - output
      - reference, tap of the R1/R2 divider, about 120 kOhm source resistance
+   * - TRIM0 to TRIM6
+     - input
+     - VDD-level trim code, LSB first, c = TRIM0 + 2·TRIM1 + ... + 64·TRIM6; the middle code
+       64 (TRIM6 high, the others low) is the untrimmed design point; every pin must be driven,
+       and the testbenches drive each through 10 kOhm with 100 fF
 
 2 Operating conditions
 ======================
@@ -58,6 +75,9 @@ The conditions under which every figure holds are listed below.
      - -40 to 125 C
    * - EN
      - VSS or VDD, driven through 1 kOhm with 10 ns edges in the testbenches
+   * - TRIM0 to TRIM6
+     - VSS or VDD, changed only while EN is low (section 10); code 64 unless a row names
+       another
    * - Load on VREF
      - MOS gates only, no DC current; the testbenches load VREF with 2 pF
    * - Process corners
@@ -65,15 +85,19 @@ The conditions under which every figure holds are listed below.
        fast (ff MOS, bcs passives and npn13G2, 3.6 V, 125 C), the crossing of tt MOS
        with bcs npn13G2 and wcs passives (3.3 V, 27 C), and slow_hot (as slow, at 125 C)
 
-VREF is a divider tap. A DC load of 1 uA would move it by about 120 mV, so VREF must feed
-MOS gates, such as a buffer's input, and nothing else.
+VREF is a divider tap. A DC load of 1 uA would move it by about 120 mV, so VREF must feed MOS
+gates, such as a buffer's input, and nothing else.
 
 3 Electrical characteristics
 ============================
 
-Every row of the specification is given below with its limit, the worst figure over the
-corners and conditions at which the row is judged, and where that worst figure occurred. The
-rows marked *own* are the project's, and *stretch* rows gate nothing.
+Every row of the specification and the project's own rows of the untrimmed part are given below
+with the limit, the worst figure over the corners and conditions at which the row is judged,
+and where that worst figure occurred. Every one of them is judged untrimmed, at the middle
+code. The rows marked *own* are the project's, and *stretch* rows gate nothing. The rows of the
+trim are given in section 10. The five rows of the trim register (its self-checking bench, its
+reset test and the slack and violations of its routed flow) were not measured, because the
+register is not built yet, and they stand open in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -87,25 +111,25 @@ rows marked *own* are the project's, and *stretch* rows gate nothing.
      - Bench
    * - Drift, box method, -40 to 125 C, 3.0 and 3.6 V
      - at most 50 ppm/C
-     - 32.3 ppm/C
+     - 31.0 ppm/C
      - crossing, 3.6 V
      - extracted core
      - drift
    * - Drift at tt (stretch)
      - at most 20 ppm/C
-     - 4.8 ppm/C
+     - 4.1 ppm/C
      - tt
      - extracted core
      - drift
    * - 1-sigma spread of VREF at 27 C
      - at most 2%
-     - 0.56%
+     - 0.57%
      - tt, 40 samples
      - extracted core
      - vref27
    * - Wake, EN rising to VREF within 1%
      - at most 20 us
-     - 13.1 us
+     - 13.0 us
      - slow_hot
      - extracted core
      - wake
@@ -117,19 +141,19 @@ rows marked *own* are the project's, and *stretch* rows gate nothing.
      - iq
    * - Disabled current at 125 C (stretch)
      - at most 100 nA
-     - 4.9 nA
-     - fast
+     - 7.1 nA
+     - fast, 125 C
      - extracted core
      - iq
    * - Output noise at 1 kHz
      - at most 250 nV/rtHz
-     - 185 nV/rtHz
+     - 186 nV/rtHz
      - slow, 125 C
      - extracted core
      - noise
    * - PSRR at 100 Hz
      - at least 50 dB
-     - 80.4 dB
+     - 80.2 dB
      - fast
      - extracted core
      - psrr
@@ -159,68 +183,68 @@ rows marked *own* are the project's, and *stretch* rows gate nothing.
      - stability
    * - Phase margin, amp_vbe2 loop
      - at least 45 deg
-     - 78.9 deg
+     - 79.7 deg
      - slow
      - extracted core
      - stability
    * - Phase margin, amp_sum loop
      - at least 45 deg
-     - 51.5 deg
+     - 49.1 deg
      - fast
      - extracted core
      - stability
    * - Phase margin, gm_ref loop
      - at least 45 deg
-     - 74.1 deg
+     - 73.8 deg
      - slow
      - extracted core
      - stability
    * - Model against transistors, VREF from -40 to 125 C
      - at most 0.5 mV
-     - 0.039 mV
+     - 0.060 mV
      - fast
      - model and extracted core
      - model
    * - Drift over mismatch, every sample (own, stretch)
      - at most 50 ppm/C
-     - 60.7 ppm/C, not met
-     - crossing, sample 4 of 40
+     - 60.3 ppm/C, not met
+     - crossing, sample 4 of 16
      - extracted core
-     - drift
+     - trim, untrimmed run
    * - 1-sigma drift over mismatch (own, stretch)
      - at most 8 ppm/C
-     - 15.3 ppm/C, not met
-     - crossing, 40 samples
+     - 17.1 ppm/C, not met
+     - crossing, 16 samples
      - extracted core
-     - drift
+     - trim, untrimmed run
    * - Wake after 1 us EN low (own)
      - at most 20 us
      - 11.3 us
-     - slow_hot
+     - slow
      - extracted core
      - wake
    * - Wake after 10 us EN low (own)
      - at most 20 us
-     - 13.0 us
+     - 12.9 us
      - slow_hot
      - extracted core
      - wake
    * - Lowest E1 after an EN edge (own)
      - at least -100 mV
-     - -22.2 mV
+     - -21.3 mV
      - fast
      - extracted core
      - wake
    * - Recovery after a 10 us supply ramp (own)
      - at most 20 us
-     - 11.6 us
+     - 11.5 us
      - slow_hot
      - extracted core
      - supply
    * - Recovery after a dip to 1.0 V (own)
      - at most 20 us
-     - 0.86 us
-     - slow
+     - 1.75 us
+     - slow_hot
      - extracted core
      - supply
    * - BJT2 leakage at 125 C, share of IC2 (own)
@@ -230,12 +254,21 @@ rows marked *own* are the project's, and *stretch* rows gate nothing.
      - device bench
      - dev_leak
 
-The drift sweep of every run, the 80 mismatch samples among them, is checked against settled
-wakes at -40, 27 and 125 C, within 0.00013 mV, and its largest second difference is 0.018 mV
-against the project's bound of 0.1 mV. At tt every one of the 40 mismatch samples stays within
-50 ppm/C (worst 43.5 ppm/C, sample 7, sigma 9.2 ppm/C). The two drift-over-mismatch rows stay
-unmet after three recorded trades of instance counts (*Derivation of a2, the density ratio and
-VREF*, section 9).
+In this run the stability bench found no operating point at the crossing at the middle code, so
+the four phase-margin rows above cover tt, slow, fast and slow_hot, and the run failed its
+sign-off (section 11). The clean-clone CI run of 0989a28, which differs only in the stability
+bench's gmin, gave 72.9, 84.3, 52.8 and 76.5 degrees at the crossing for the PTAT, amp_vbe2,
+amp_sum and gm_ref loops, none of them the worst.
+
+The drift rows over mismatch take the untrimmed run of the trim search, which is the drift
+testbench with its check wakes at the middle code, over 16 samples at tt and 16 at the
+crossing. Every drift sweep, at each corner and in each of the 32 samples, meets its settled
+wakes at -40, 27 and 125 C within 0.00010 mV, and its largest second difference is 0.018 mV
+against the project's bound of 0.1 mV. At tt every one of the 16 samples stays within 50 ppm/C
+(worst 44.0 ppm/C, sample 7, sigma 11.6 ppm/C), and 2 of 16 at the crossing do not. The two
+drift-over-mismatch rows stay unmet after three recorded trades of instance counts (*Derivation
+of a2, the density ratio and VREF*, section 9). They are stretch rows of the untrimmed part,
+and the trim of section 10 brings every sample within 4.9 ppm/C.
 
 4 Typical figures by corner
 ===========================
@@ -261,41 +294,42 @@ slow only, as its row requires.
      - 0.3968
      - 0.4031
    * - Drift at 3.0 / 3.6 V, extracted core (ppm/C)
-     - 4.8 / 4.9
-     - 13.7 / 13.5
-     - 14.4 / 14.6
-     - 32.1 / 32.3
-     - 13.7 / 13.5
+     - 4.0 / 4.2
+     - 15.0 / 14.8
+     - 13.7 / 13.9
+     - 30.7 / 31.0
+     - 15.0 / 14.8
    * - Drift at the corner's supply, model (ppm/C)
-     - 4.5
-     - 13.2
-     - 14.7
-     - 32.6
-     - 13.2
+     - 3.7
+     - 14.6
+     - 13.8
+     - 31.1
+     - 14.6
    * - Model against extracted core (mV)
-     - 0.031
-     - 0.031
-     - 0.039
-     - 0.031
-     - 0.031
+     - 0.050
+     - 0.041
+     - 0.060
+     - 0.048
+     - 0.041
    * - Wake (us)
-     - 9.6
-     - 11.5
+     - 9.5
+     - 12.0
      - 6.8
-     - 10.8
-     - 13.1
+     - 10.7
+     - 13.0
    * - Noise at 1 kHz, 125 C (nV/rtHz)
-     - 177
-     - 185
+     - 179
+     - 186
      - 
      - 
      - 
 
-The drift over mismatch at each corner is given below, with the extracted core's 40 samples
-beside the model's 2000 draws. The samples run at tt and at the crossing, and the model draws
-at every corner with the offset and area spreads that its own mismatch runs measure there.
-The model's draws at slow_hot and fast are wider than at tt, because the amplifier offsets,
-which the model measures at the corner's own temperature, grow at 125 C.
+The untrimmed drift over mismatch at each corner is given below, with the extracted core's 16
+samples of the trim bench beside the model's 2000 draws. The samples run at tt and at the
+crossing, and the model draws at every corner with the offset and area spreads that its own
+mismatch runs measure there. The model's draws at slow_hot and fast are wider than at tt,
+because the amplifier offsets, which the model measures at the corner's own temperature, grow
+at 125 C.
 
 .. list-table::
    :header-rows: 1
@@ -307,35 +341,35 @@ which the model measures at the corner's own temperature, grow at 125 C.
      - fast
      - crossing
      - slow_hot
-   * - Extracted core, 40 samples: mean / sigma (ppm/C)
-     - 14.0 / 9.2
+   * - Extracted core, 16 samples: mean / sigma (ppm/C)
+     - 16.5 / 11.6
      - 
      - 
-     - 27.9 / 15.3
+     - 26.4 / 17.1
      - 
    * - Extracted core: worst, samples above 50 ppm/C
-     - 43.5, 0 of 40
+     - 44.0, 0 of 16
      - 
      - 
-     - 60.7, 3 of 40
+     - 60.3, 2 of 16
      - 
    * - Model, 2000 draws: mean / sigma (ppm/C)
-     - 13.8 / 10.0
-     - 15.5 / 10.4
-     - 21.7 / 15.3
-     - 32.7 / 15.8
-     - 20.9 / 15.7
+     - 15.1 / 10.9
+     - 17.0 / 11.5
+     - 22.9 / 16.4
+     - 31.9 / 16.8
+     - 23.1 / 17.5
    * - Model: worst (ppm/C), share above 50 ppm/C
-     - 59.5, 0.25%
-     - 60.7, 0.65%
-     - 77.9, 5.5%
-     - 80.9, 15%
-     - 101.2, 5.4%
+     - 66.7, 0.8%
+     - 67.5, 1%
+     - 83.5, 7.8%
+     - 83.1, 15%
+     - 111.1, 7.8%
 
 The supply current across temperature is given below, from the operating points of the noise
 and PSRR benches and the transients of the iq bench, extracted core. It follows the PTAT
-currents, so it rises by about 70% from -40 to 125 C. The supply-current row judges tt at
-27 C only.
+currents, so it rises by about 70% from -40 to 125 C. The supply-current row judges tt at 27 C
+only.
 
 .. list-table::
    :header-rows: 1
@@ -352,7 +386,7 @@ currents, so it rises by about 70% from -40 to 125 C. The supply-current row jud
    * - slow, 3.0 V (ss, wcs)
      - 47.8
      - 
-     - 80.2
+     - 80.1
    * - fast, 3.6 V (ff, bcs)
      - 
      - 
@@ -366,9 +400,9 @@ currents, so it rises by about 70% from -40 to 125 C. The supply-current row jud
 =====================
 
 EN low turns every bias line off, pulls VBG, VREF, B2, C2, E1 and BZ to VSS and holds the
-start-up off. The supply current then falls to 1.1 to 4.9 nA, the highest at fast and 125 C
-(iq bench). Because E1 and BZ are discharged, a short EN-low pulse leaves no charge that could
-hide the zero-current state from the start-up. The wake after 1 us and after 10 us of EN low is
+start-up off. The supply current at 125 C then falls to 1.3 to 7.1 nA, the highest at fast (iq
+bench). Because E1 and BZ are discharged, a short EN-low pulse leaves no charge that could hide
+the zero-current state from the start-up. The wake after 1 us and after 10 us of EN low is
 about as long as the first wake (section 3).
 
 The wake runs in three stages, timed below at slow and at slow_hot, where the wake is longest.
@@ -389,16 +423,16 @@ of the three EN edges of the wake bench.
      - 10.8
      - 12.4
    * - VREF settled
-     - 11.5
-     - 13.1
+     - 12.0
+     - 13.0
 
 The first stage is the longest. After power-down the PTAT loop amplifier's output NB starts
 from VSS and climbs to its working level through its 2.4 pF compensation, and the PTAT current
-stays below its final value until it arrives (wake runs at slow outside CI). VREF overshoots toward VBE1 while B2 is
-still low, to 0.57 V at tt and 0.59 V at slow, before it settles. As the start-up's kick turns
-the PTAT mirror on, a 0.1 pF capacitor from the kick line puts the charge that the mirror's
-channels draw into E1, so E1 stays within 23 mV of VSS on every EN edge at every corner (row
-e1_low). The wake curve below shows E1, B2 and VREF at slow.
+stays below its final value until it arrives (wake runs at slow outside CI). VREF overshoots
+toward VBE1 while B2 is still low, to 0.61 V at tt and 0.62 V at slow, before it settles. As
+the start-up's kick turns the PTAT mirror on, a 0.1 pF capacitor from the kick line puts the
+charge that the mirror's channels draw into E1, so E1 stays within 22 mV of VSS on every EN
+edge at every corner (row e1_low). The wake curve below shows E1, B2 and VREF at slow.
 
 .. image:: img/wake.png
 
@@ -411,18 +445,20 @@ mostly a tilt, set by the npn13G2 and rppd corners, with little curvature left.
 
 .. image:: img/vref_temperature.png
 
-BJT2 runs from 0.68 V at -40 C down to 0.38 V at 125 C, below the VBE range of 0.65 to 0.96 V
-for which the kit's npn13G2 card is fitted. Every drift figure therefore rests on the card's
-XIS and EA extrapolated outside the fit (*Derivation of a2, the density ratio and VREF*,
-section 6). Silicon may tilt differently, which the trim of section 10 can correct.
+BJT2 runs from 0.68 V at -40 C down to 0.37 V at 125 C (trim_range bench, extracted core, over
+the five corners), below the VBE range of 0.65 to 0.96 V for which the kit's npn13G2 card is
+fitted. Every untrimmed drift figure therefore rests on the card's XIS and EA extrapolated
+outside the fit (*Derivation of a2, the density ratio and VREF*, section 6). Silicon may tilt
+differently, which the trim of section 10 corrects, because it reads each part at 27 and 125 C.
 
 The model solves the circuit's equations at each temperature. Its parameters come from its own
 device and block sweeps at the same corner: the npn13G2 VBE equation fitted for each role (QY,
-QZ, BJT2) with finite beta, QY's self-heating and BJT2's substrate leakage, r(T) of rppd with
-TC1 and TC2, and the offsets and mirror ratios of the blocks. The resistor ratios are the unit
-counts, which the block sweep confirms within 7 ppm. The model meets the transistors within
-0.031 to 0.039 mV from -40 to 125 C at every corner. Two systematic terms are given below at
-tt, from the model.
+QZ, BJT2) with finite beta, QY's self-heating and BJT2's substrate leakage, r(T) of the rppd
+unit and of the tap with TC1 and TC2, and the offsets and mirror ratios of the blocks. The
+resistor ratios follow from the counts of units and taps with the fitted resistance of each,
+and the block sweep confirms R4/R3 within 172 ppm and R1/R2 within 48.9 ppm over temperature at
+every corner. The model meets the transistors within 0.041 to 0.060 mV from -40 to 125 C at
+every corner. Two systematic terms are given below at tt, from the model.
 
 .. list-table::
    :header-rows: 1
@@ -433,17 +469,18 @@ tt, from the model.
      - Box drift
    * - QY self-heating, 79 mK at 27 C
      - -0.11 mV at 27 C
-     - +0.55 ppm/C
+     - +0.51 ppm/C
    * - BJT2 substrate leakage
      - +0.068 mV at 125 C
-     - -0.42 ppm/C
+     - -0.12 ppm/C
 
 7 Mismatch and yield
 ====================
 
-The spread and the drift over mismatch are given below, with the model's 2000 draws beside
-the 40 samples of the extracted core at tt and at the crossing. The model draws the area of
-every npn13G2 instance, every rppd unit, the offsets of amp_sum, of the PTAT loop amplifier
+The spread and the untrimmed drift over mismatch are given below, with the model's 2000 draws
+beside the samples of the extracted core, 40 at tt for VREF (vref27 bench) and 16 at tt and 16
+at the crossing for the drift (trim bench, untrimmed run). The model draws the area of every
+npn13G2 instance, every rppd unit and tap, the offsets of amp_sum, of the PTAT loop amplifier
 and of gm_ref, and the two mirror ratios, with the spreads that its own mismatch runs measure
 at the same corner (ngspice seeds 1 to 40, numpy seed 1). Section 4 gives the model's drift
 over mismatch at the other corners.
@@ -458,42 +495,43 @@ over mismatch at the other corners.
      - Extracted core, crossing
      - Model, crossing
    * - Mean VREF at 27 C
-     - 400.89 mV
-     - 400.31 mV
+     - 400.85 mV
+     - 400.24 mV
      -
-     - 396.83 mV
+     - 396.80 mV
    * - 1-sigma VREF at 27 C
-     - 2.23 mV (0.56%)
      - 2.27 mV (0.57%)
+     - 2.49 mV (0.62%)
      -
-     - 2.26 mV (0.57%)
+     - 2.47 mV (0.62%)
    * - Mean box drift
-     - 14.0 ppm/C
-     - 13.8 ppm/C
-     - 27.9 ppm/C
-     - 32.7 ppm/C
+     - 16.5 ppm/C
+     - 15.1 ppm/C
+     - 26.4 ppm/C
+     - 31.9 ppm/C
    * - 1-sigma box drift
-     - 9.2 ppm/C
-     - 10.0 ppm/C
-     - 15.3 ppm/C
-     - 15.8 ppm/C
+     - 11.6 ppm/C
+     - 10.9 ppm/C
+     - 17.1 ppm/C
+     - 16.8 ppm/C
    * - Worst box drift
-     - 43.5 ppm/C (sample 7)
-     - 59.5 ppm/C
-     - 60.7 ppm/C (sample 4)
-     - 80.9 ppm/C
+     - 44.0 ppm/C (sample 7)
+     - 66.7 ppm/C
+     - 60.3 ppm/C (sample 4)
+     - 83.1 ppm/C
    * - Share above 50 ppm/C
-     - 0 of 40
-     - 0.25%
-     - 3 of 40
+     - 0 of 16
+     - 0.8%
+     - 2 of 16
      - 15%
 
-The two agree on the spread within 2% and on the drift sigma within 8% at tt and 3% at the
-crossing, inside the standard error of about 11% of a 40-sample sigma. The crossing's mean
-drift lies 4.8 ppm/C below the model's, twice the standard error of a 40-sample mean. The
-extracted core's mean VREF at tt lies
-0.6 mV above the model's, about 1.7 times the standard error of a 40-sample mean. The spread
-is taken at tt only, as its row requires.
+The two agree on the spread of VREF within 9%, inside the standard error of about 11% of a
+40-sample sigma, and on the sigma of the drift within 6% at tt and 2% at the crossing, inside
+the standard error of about 18% of a 16-sample sigma. The mean drift of the samples lies 1.4
+ppm/C above the model's at tt and 5.4 ppm/C below it at the crossing, 0.5 and 1.3 times the
+standard error of a 16-sample mean. The extracted core's mean VREF at tt lies 0.61 mV above the
+model's, about 1.7 times the standard error of a 40-sample mean. The spread is taken at tt
+only, as its row requires.
 
 The histograms below compare the two.
 
@@ -516,24 +554,28 @@ that sets it.
      - VREF at 27 C (mV)
      - Drift slope (ppm/C)
    * - QY area, 3 instances
-     - 10.2% an instance
-     - 1.91
-     - 16.0
+     - 11.2% an instance
+     - 2.11
+     - 17.7
    * - BJT2 area, 8 instances
-     - 10.2% an instance
-     - 0.54
-     - 4.5
+     - 11.2% an instance
+     - 0.59
+     - 5.0
    * - QZ area, 8 instances
-     - 10.2% an instance
-     - 0.22
-     - 1.8
+     - 11.2% an instance
+     - 0.24
+     - 2.0
    * - rppd units, every resistor
-     - 0.25% a unit
-     - 0.20
-     - 0.8
+     - 0.23% a unit
+     - 0.19
+     - 0.7
+   * - rppd taps of the fine segment
+     - 0.73% a tap
+     - 0.01
+     - 0.1
    * - amp_sum offset
      - 1.01 mV
-     - 0.97
+     - 0.98
      - 0.3
    * - PTAT loop amplifier offset
      - 2.27 mV
@@ -542,7 +584,7 @@ that sets it.
    * - gm_ref offset
      - 3.04 mV
      - 0.11
-     - 1.0
+     - 0.9
    * - PTAT mirror, 24:1
      - 0.31%
      - 0.10
@@ -553,7 +595,8 @@ that sets it.
      - 0.7
 
 QY's area draw dominates both, as the architecture expected. Its VREF term is proportional to
-temperature, so it is a drift slope that no corner run shows.
+temperature, so it is a drift slope that no corner run shows, and the trim of section 10
+removes it part by part.
 
 8 Noise and supply rejection
 ============================
@@ -562,10 +605,12 @@ The output noise density is shown below at tt and slow, at both ends of the temp
 
 .. image:: img/noise.png
 
-The noise at 1 kHz by source is given below at tt and 27 C. The extracted-core column groups the
-device contributions of the model bench's own .noise run, and the model column gives the
-model's equation for each source it carries: 4kTR of each resistor and the shot noise of each
-npn13G2, with the gains of the circuit's equations.
+The noise at 1 kHz by source is given below at tt and 27 C, at the middle code. The
+extracted-core column groups the device contributions of the model bench's own .noise run, and
+the model column gives the model's equation for each source it carries: 4kTR of each resistor
+and the shot noise of each npn13G2, with the gains of the circuit's equations. The model counts
+each tap of the fine segment with the string it belongs to at the middle code, so R3, R4 and
+the taps share a row.
 
 .. list-table::
    :header-rows: 1
@@ -583,17 +628,17 @@ npn13G2, with the gains of the circuit's equations.
    * - R1 and R2
      - 43.2
      - 44.6
-   * - R3
-     - 33.2
-     - 34.6
-   * - R4
-     - 27.2
-     - 28.2
+   * - R3, R4 and the taps of the fine segment
+     - 42.9
+     - 44.6
    * - BJT2 shot noise
      - 22.7
      - 23.4
    * - gm_ref
      - 19.0
+     - not modelled
+   * - trim tree
+     - 14.2
      - not modelled
    * - RPTAT
      - 7.7
@@ -608,11 +653,11 @@ npn13G2, with the gains of the circuit's equations.
      - 2.6
      - 2.6
    * - Total, .noise
-     - 147
+     - 148
      -
 
-The PSRR against frequency is shown below for tt, slow and fast. It is lowest at fast, 80.4 dB
-at 100 Hz, and above 95 dB at the other corners.
+The PSRR against frequency is shown below for tt, slow and fast. It is lowest at fast, 80.2 dB
+at 100 Hz, and above 90 dB at the other corners.
 
 .. image:: img/psrr.png
 
@@ -621,7 +666,8 @@ at 100 Hz, and above 95 dB at the other corners.
 
 The two arrays of the core are drawn by layout/draw_core.py from the kit's own cells, each
 common-centroid inside dummies and a substrate-tie ring, and each passes the kit's DRC and
-matches its schematic in its own sign-off configuration.
+matches its schematic in its own sign-off configuration. The trim tree is not drawn yet and is
+simulated on its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -632,14 +678,19 @@ matches its schematic in its own sign-off configuration.
      - Size
    * - hbt_array
      - 3 QY, 8 QZ, 8 BJT2, 26 dummies
-     - 71.3 by 43.0 um, 3062 um2
+     - 71.30 by 42.95 um, 3062.3 um2
    * - res_array
-     - 107 rppd units, 4 dummies
-     - 90.6 by 117.6 um, 10650 um2
+     - 103 rppd units and 4 dummies, 128 taps and 8 tap dummies
+     - 95.25 by 163.85 um, 15606 um2
 
-Every ground return that carries signal current leaves its array on a port of its own. A
-drop in a return moves VREF with the weight given below, and the resistance is the drawn
-figure that layout/draw_core.py prints, with the kit's typical sheet and via resistances.
+res_array holds its 103 units in six strings between two bands of taps, one above and one below
+the unit rows, each band turned by 180 degrees against the other. The taps leave the array on
+Metal2 tracks at its sides, and no Metal3 runs over a film (*Tap exits beside the tap films of
+res_array*, doc/failures).
+
+Every ground return that carries signal current leaves its array on a port of its own. A drop
+in a return moves VREF with the weight given below, and the resistance is the drawn figure that
+layout/draw_core.py prints, with the kit's typical sheet and via resistances.
 
 .. list-table::
    :header-rows: 1
@@ -664,17 +715,17 @@ figure that layout/draw_core.py prints, with the kit's typical sheet and via res
      - RPTAT's foot, res_array
      - 1.75 uA
      - -0.24
-     - 9.2 Ohm
+     - 9.3 Ohm
    * - VSSR2
      - R2's foot, res_array
      - 2.0 uA
      - 1
-     - 6.6 Ohm
+     - 6.9 Ohm
    * - VSSR5
      - R5's foot, res_array
      - 1.46 uA
      - below 0.05
-     - 5.8 Ohm
+     - 7.7 Ohm
    * - VSS
      - substrate-tie rings, dummies, substrate and bulk terminals
      -
@@ -683,12 +734,13 @@ figure that layout/draw_core.py prints, with the kit's typical sheet and via res
 
 The integrator joins the five return ports and VSS at one star point where VSS enters the
 macro, with no other current on the wires from the star point to the arrays. The top level
-cells/amber_ref.sp models those wires with estimated resistors of 0.31 Ohm for VSSQY and 1 to
-3 Ohm for the others. With them the weighted drops add about 0.03 mV to VREF and change the
-drift by less than 0.2 ppm/C, and ten times the resistance moves VREF by 0.33 mV (drift runs
-outside CI, *Derivation of a2, the density ratio and VREF*, section 10). The sign-off's
-extraction gives the wiring of an npn13G2 no resistance, so cells/amber_ref.sp adds
-hbt_array's drawn returns to its two resistors, and signoff/pending lists the tool's gap.
+cells/amber_ref.sp models those wires with estimated resistors of 0.31 Ohm for VSSQY and 1 to 3
+Ohm for the others. With them the weighted drops add about 0.03 mV to VREF and change the drift
+by less than 0.2 ppm/C, and ten times the resistance moves VREF by 0.33 mV (drift runs outside
+CI before the fine segment was added, *Derivation of a2, the density ratio and VREF*, section
+10). The sign-off's extraction gives the wiring of an npn13G2 no resistance, so
+cells/amber_ref.sp adds hbt_array's drawn returns to its two resistors, and signoff/pending
+lists the tool's gap.
 
 .. image:: img/hbt_array.png
 
@@ -697,25 +749,333 @@ hbt_array's drawn returns to its two resistors, and signoff/pending lists the to
 10 Trim of a2
 =============
 
-The product has no trim. A one-time trim of a2 can follow later, by switching rppd units of
-R4 and R1 together so that VREF = VBE1 + a2·VBE2 keeps the weight of VBE1 at 1. A change of a2
-by Δa2 adds Δa2 times the slope of VBE2 to the slope of VREF. From the model at tt, VBE2
-falls by 1.78 mV/K at 27 C, so a step of 0.001 in a2 corrects 1.78 uV/K, about 4.5 ppm/C of
-VREF, and moves VREF by 0.55 mV. The widest corner tilt, 32 ppm/C at the crossing, needs
-about 0.007 of a2. The curvature terms of the two VBEs cancel at a2 = -0.582 at every corner
-(model), within 0.02 of the design value, so a trim near -0.6 corrects the tilt and barely
-moves the curvature.
+A one-time trim of a2 sets the tilt of each part at test. The rows of sections 3 to 9 are
+judged untrimmed at the middle code and do not rely on it. The trim removes what no instance
+count can, the drift slope of QY's area draw and the tilt of the corners, and it measures the
+part where the model only extrapolates the npn13G2 card.
+
+10.1 Knob
+---------
+
+R3 and R4 meet in a fine segment of 128 taps, each an rppd 2 um wide and 2.75 um long, from
+T128 at R3's end through T127 to T1 down to T0 at R4's end. The code c selects tap Tc, so R3
+holds 14 units and 128 - c taps, and R4 holds 22 units and c taps. With ρ the resistance of a
+tap over that of a unit,
+
+.. math::
+
+   k(c) = \frac{R_4}{R_3} = \frac{22 + c\,\rho}{14 + (128 - c)\,\rho}, \qquad
+   a_2 = -\frac{k}{1 + k},
+
+and the middle code 64 gives k = 1.5 for ρ = 1/32. A higher code raises k, VREF and the slope.
+The model fits a tap of 390.4 Ohm at 27 C with a TC1 of 70 ppm/K, against 164 ppm/K of the
+unit, so ρ is 0.031217 at 27 C (model bench, tt).
+
+The selected tap reaches X, amp_sum's inverting input, through a binary tree of 254 sg13_hv
+NMOS switches (w = 1 um, l = 0.45 um), seven in series on every selected path, bit 0 at the
+taps and bit 6 at X. Each code pin drives an inverter, whose output and that of a second
+inverter drive the switch gates. The path ends on a gate, so no switch carries DC current, and
+the tree draws no static current.
+
+10.2 Step and range
+-------------------
+
+The rows of the knob are given below, extracted core at 27 C. trim_step runs the codes on both
+sides of every code carry (0 to 8, 15 and 16, 31 and 32, 63 to 65, 95 and 96, 126 and 127), 14
+adjacent pairs, at tt only, because the order of the taps is set by wiring that no corner
+changes. trim_range runs the end codes and the middle at every corner. Each VREF step at 27 C
+is turned into a change of the end-to-end slope through the drift of VBE1 - VBE2 over
+temperature, which the same benches sweep at the middle code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 14 14
+
+   * - Row
+     - Limit
+     - Figure
+     - Where
+     - Bench
+   * - Smallest VREF step between adjacent codes (trim_monotonic)
+     - at least 0 mV
+     - 0.266 mV
+     - tt
+     - trim_step
+   * - Largest code step as a change of slope (trim_step)
+     - at most 5 ppm/C
+     - 4.31 ppm/C
+     - tt
+     - trim_step
+   * - Slope range on either side of the middle code (trim_range)
+     - at least 100 ppm/C
+     - 143 ppm/C
+     - slow
+     - trim_range
+
+The steps run from 0.266 to 0.423 mV, 0.301 mV on average, and a mean step changes the slope by
+3.07 ppm/C. The step grows with the code, because k is not linear in the tap, and half of the
+largest step leaves a mis-trim of at most 2.2 ppm/C. The tests of cells/trim_tree.sp follow
+every one of the 128 codes to its tap, and the planted fault that swaps TRIM0 and TRIM1 at the
+tree fails trim_monotonic.
+
+VREF at the end codes and the slope that they add at each corner are given below (trim_range
+bench, extracted core, 27 C, at the corner's supply).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - crossing
+     - slow_hot
+   * - VREF at code 0 / 64 / 127 (mV)
+     - 381.2 / 400.2 / 423.9
+     - 388.1 / 402.1 / 419.7
+     - 372.0 / 398.4 / 431.3
+     - 377.9 / 396.8 / 420.3
+     - 377.0 / 403.1 / 435.5
+   * - Slope change at code 0 / 127 (ppm/C)
+     - -193 / +241
+     - -143 / +178
+     - -271 / +336
+     - -194 / +241
+     - -264 / +326
+
+The range is narrowest at slow. The model at tt puts VREF at 381.3, 400.3 and 423.9 mV and the
+least-squares slope at -195, -3.0 and +209 ppm/C at codes 0, 64 and 127. It meets the
+transistors within 0.107 mV at code 0 and 0.076 mV at code 127 over -40 to 125 C at every
+corner (model bench).
+
+10.3 Procedure
+--------------
+
+The code is set from two readings at the middle code. With EN high, VDD at 3.3 V and the code
+at 64, VREF is read after a soak at 27 C (V27) and after a soak at 125 C (V125). The code is
+
+.. math::
+
+   c = \mathrm{round}\; c\!\left(1.5 - \frac{(V_{125} - V_{27}) - 0.117\ \mathrm{mV}}
+   {25.794\ \mathrm{mV}}\right), \qquad
+   c(k) = \frac{k\,(14 + 128\,\rho) - 22}{(1 + k)\,\rho}, \qquad \rho = 0.031217,
+
+rounded to the nearest integer and clipped to 0 to 127 (model/trim.py, two_temperature_code).
+The constants are those of the model's nominal part at tt on the schematic (*Derivation of a2,
+the density ratio and VREF*, section 11.2). A tester cannot know a part's corner, so the same
+constants serve every corner. The test time is two soaks and two readings, with no reading at
+another code. One code step is about 0.13 mV of the difference, so an error of 20 uV in the
+difference costs about 0.5 ppm/C.
+
+The code must be written while EN is low, and EN is raised after it, so the part wakes as in
+section 5. The trim register and its level shifters into the VDD domain are not built yet, so
+the pins are driven directly, and a code that changes while the macro is enabled passes through
+far taps on its way, because its bits do not switch together.
+
+A trim at 27 C alone (model/trim.py, one_temperature_code) is not used. It reads the offsets of
+amp_sum and of the PTAT loop amplifier as tilt and leaves 28.1 to 33.5% of the model's draws
+above 10 ppm/C (section 10.5).
+
+10.4 Effects of the tree
+------------------------
+
+The effects of the tree are given below at the end codes, where they are largest.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 16 14 12
+
+   * - Row
+     - Limit
+     - Figure
+     - Where
+     - Source
+     - Bench
+   * - Phase margin, amp_sum loop, codes 0 and 127 (pm_sum_trim)
+     - at least 45 deg
+     - 48.0 deg
+     - fast, code 0
+     - extracted core
+     - stability
+   * - Noise at 1 kHz, codes 0 and 127 (noise_trim)
+     - at most 250 nV/rtHz
+     - 209 nV/rtHz
+     - slow, 125 C, code 127
+     - extracted core
+     - noise
+   * - X against its tap from the tree's leakage, codes 0, 64 and 127 (tree_leakage)
+     - at most 100 uV
+     - 2.0 uV
+     - slow, 125 C
+     - device bench
+     - dev_tree
+   * - Supply current by code
+     -
+     - 67.1 and 67.2 uA at codes 0 and 64
+     - tt
+     - extracted core
+     - stability
+
+The tree hangs about half a picofarad of junctions on the string, whose pole near 2 MHz cost
+the amp_sum loop 16 degrees at tt before the 0.25 pF capacitor from VBG to X was added (*Phase
+margin of the amp_sum loop with the trim tree*, doc/failures). With it the margin is 49.1 to
+54.7 degrees at the middle code over tt, slow, fast and slow_hot, and 48.0 to 57.5 degrees at
+the end codes over the five corners except tt at code 127, where the stability bench found no
+operating point in this run. The run of 0989a28 gave 53.3 degrees there, and 67.3 uA of supply
+current. An end code changes the weight of VBE1 and with it amp_sum's noise gain, so at slow
+and 125 C the noise is 169 and 209 nV/rtHz at codes 0 and 127 against 186 nV/rtHz at the middle
+code. The leakage of the switches at 125 C is the only current that the tree puts into the
+string. The tree draws no static current, and the supply current moves with the code only
+because the currents taken from VREF follow it.
+
+10.5 Trimmed drift
+------------------
+
+The drift after trim is given below at every corner, the model's 2000 draws beside the
+transistors. The model bench applies each procedure to its draws at the corner with each part's
+own readings, taken as exact, and the constants of section 10.3, and it takes the box drift
+from -40 to 125 C at the computed code. The model's untrimmed drift is given in section 4. The
+trim search (trim bench) does the same on the extracted core for 16 mismatch samples at tt and
+16 at the crossing. It reads each sample's untrimmed drift sweep at 27 and 125 C, at 3.3 V,
+computes the code as model/trim.py does, and sweeps the sample again at that code. ``make
+trim`` runs the trim search over 40 samples at every corner outside CI and records it in
+doc/trim.rst. It has not been run yet, so the table has no transistor figures at slow, fast and
+slow_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - crossing
+     - slow_hot
+   * - Model, untrimmed: share above 10 ppm/C
+     - 60%
+     - 66.3%
+     - 73.2%
+     - 89.5%
+     - 72.3%
+   * - Model, 27 C only: mean / sigma (ppm/C)
+     - 8.1 / 5.5
+     - 7.7 / 5.3
+     - 8.6 / 5.7
+     - 8.4 / 5.4
+     - 8.4 / 5.9
+   * - Model, 27 C only: worst (ppm/C), share above 10 ppm/C
+     - 32.9, 31.3%
+     - 31.8, 28.1%
+     - 33.2, 32.9%
+     - 31.9, 31.6%
+     - 35.5, 33.5%
+   * - Model, 27 and 125 C: mean / sigma (ppm/C)
+     - 2.4 / 0.4
+     - 2.1 / 0.3
+     - 2.5 / 0.5
+     - 2.8 / 0.6
+     - 2.2 / 0.4
+   * - Model, 27 and 125 C: worst (ppm/C), share above 10 ppm/C
+     - 4.2, 0%
+     - 3.1, 0%
+     - 7.0, 0%
+     - 5.8, 0%
+     - 6.8, 0%
+   * - Model, 27 and 125 C: codes
+     - 42 to 80
+     - 42 to 72
+     - 35 to 88
+     - 51 to 88
+     - 25 to 80
+   * - Extracted core, 27 and 125 C: mean / sigma (ppm/C)
+     - 3.4 / 0.8
+     - not run yet (make trim)
+     - not run yet (make trim)
+     - 3.2 / 0.7
+     - not run yet (make trim)
+   * - Extracted core, 27 and 125 C: worst (ppm/C), samples above 10 ppm/C
+     - 4.7, 0 of 16
+     - not run yet (make trim)
+     - not run yet (make trim)
+     - 4.9, 0 of 16
+     - not run yet (make trim)
+   * - Extracted core, 27 and 125 C: codes
+     - 49 to 73
+     - not run yet (make trim)
+     - not run yet (make trim)
+     - 59 to 82
+     - not run yet (make trim)
+
+The rows of the trimmed part are given below, from the same 32 samples (trim bench, extracted
+core). They judge the part after the procedure of section 10.3, and no row of section 3 depends
+on them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 20 14
+
+   * - Row
+     - Limit
+     - Figure
+     - Where
+     - Bench
+   * - Box drift after trim, every sample (trim_drift)
+     - at most 10 ppm/C
+     - 4.9 ppm/C
+     - crossing, sample 2 of 16
+     - trim
+   * - Trim code of every sample (trim_code_margin)
+     - 4 to 123
+     - 49 to 82
+     - tt and crossing
+     - trim
+   * - Largest second difference of the trimmed sweep (trim_smooth)
+     - at most 0.1 mV
+     - 0.019 mV
+     - crossing, sample 3 of 16
+     - trim
+
+After trim the samples lie 2.1 to 4.9 ppm/C, against 2.8 to 60.3 ppm/C untrimmed. Their mean is
+1.0 ppm/C above the model's at tt and 0.4 ppm/C above it at the crossing, and their sigma is
+0.8 and 0.7 ppm/C against the model's 0.4 and 0.6 ppm/C. The codes stay at least 45 steps from
+either end, so the range of section 10.2 leaves room for tilts well beyond those of the
+samples.
+
+The VREF of four parts before and after the two-temperature trim is shown below, samples 1 and
+2 at tt and at the crossing (trim bench, extracted core).
+
+.. image:: img/trim_temperature.png
 
 11 Sources of the figures
 =========================
 
-The second sign-off run in CI's clean clone of 2026-12-25 ran every bench of
-signoff/amber_ref.toml at tt, slow, fast, the crossing and slow_hot, with 40 fixed-seed
-mismatch samples at tt for the spread, 40 at tt and 40 at the crossing for the drift over
-mismatch, and the model bench with its mismatch runs and 2000 draws at every corner. Both
-arrays are extracted from the GDS of layout/draw_core.py there. res_array is simulated through
-the project's netlist of its extraction, which moves each rppd film's capacitance onto its
-unit's terminals and so counts the body capacitance twice, pessimistic for phase margin by
-about 6 degrees and neutral for every DC figure (*Floating rppd films in the extracted
-res_array*, doc/failures). The curves were drawn from that run by doc/plot_curves.py and the
-layout images from the GDS by doc/plot_layout.py.
+The clean-clone CI run of c3b8107 ran the CI job .ci/run in a fresh clone with an empty HOME on
+8 cores on 2026-12-25. It took 2234 s (about 37 minutes), which misses the project's aim of 25
+minutes. It ran every bench of signoff/amber_ref.toml at tt, slow, fast, the crossing and
+slow_hot, with 40 fixed-seed mismatch samples at tt for the spread, the trim search over 16
+samples at tt and 16 at the crossing for the untrimmed and the trimmed drift over mismatch, and
+the model bench with its mismatch runs and 2000 draws at every corner. The drift rows over
+mismatch had taken 40 samples at tt and 40 at the crossing on the drift bench in earlier runs,
+and no figure of those runs is quoted here. ngspice ran under KLU, except the noise bench and
+the model's noise deck, which need Sparse, and the runs of the trim and model benches in which
+KLU found no operating point, which were made again under Sparse (*Simulation time of the trim
+tree*, doc/failures). In that run the stability bench set a gmin of 1e-10 S, without which KLU
+found no operating point at slow_hot and code 0 (run of 0989a28). With it KLU found none at the
+crossing at the middle code and at tt and code 127, so those two of the bench's fifteen runs
+gave no figure. The stability bench has since been moved to Sparse (commit ea49af2), whose
+clean-clone run had not ended when this datasheet was written. Both arrays are extracted from the GDS of layout/draw_core.py there. res_array is
+simulated through the project's netlist of its extraction, which moves each rppd film's
+capacitance onto its unit's or tap's terminals and so counts the body capacitance twice,
+pessimistic for phase margin by about 6 degrees and neutral for every DC figure (*Floating rppd
+films in the extracted res_array*, doc/failures).
+
+The run ended SIGNOFF FAIL for amber_ref, because the stability bench gave no figure in those
+two runs, so the five stability rows were judged in error. Every other row that gates the
+sign-off was met, and the five rows of the trim register stay open in signoff/pending, because
+the register is not built yet. Both array configurations, hbt_array and res_array, ended
+SIGNOFF PASS. Only SIGNOFF PASS signs a configuration off, so the macro is not signed off.
+
+The curves were drawn from that run by doc/plot_curves.py and the layout images from the GDS by
+doc/plot_layout.py.
