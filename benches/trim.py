@@ -15,6 +15,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 from measure import (MeasureError, box_drift, figures_drift, join_sweeps,   # noqa: E402
                      sweep_roughness)
 from model import trim                                                      # noqa: E402
+from model.equations import MIDDLE_CODE                                     # noqa: E402
 from model.bench import BenchError, run                                     # noqa: E402
 from model.wrdata import TableError, read_table                             # noqa: E402
 
@@ -22,7 +23,6 @@ DRIFT_DECK  = os.path.join(ROOT, "benches", "drift.sp")
 TOP         = os.path.join(ROOT, "cells", "amber_ref.sp")
 SWEEPS      = ("drift_hot.txt", "drift_cold.txt")
 TEMP_SCALES = ("temp-sweep",)
-MIDDLE_CODE = 64
 
 
 # -----------------------------------------------------------------------------
@@ -100,7 +100,7 @@ def main():
 
         # the part at its code
         _, temperature, trimmed = sweep(folder, "trimmed", code, includes)
-        drift, vref27, lowest, highest = box_drift(temperature, trimmed)
+        drift, vref27 = box_drift(temperature, trimmed)[:2]
         figures.update({
             "code":                       code,
             "vref_hot_untrimmed":         hot,

@@ -30,7 +30,7 @@ NOISE_LINES      = ("noise v(vref) vsup dec 1 1k 1k 1", "setplot noise1", NOISE_
 CODE_LINE        = ".param trim_code = 64"
 SWEEPS_START     = "* sweeps from 25 C"
 END_CODES        = (0, 127)
-MIDDLE_CODE      = 64
+MIDDLE_CODE      = eq.MIDDLE_CODE
 AMPLIFIER_SEEDS  = range(1, mismatch.AMPLIFIER_COPIES + 1)
 NGSPICE_FAILURES = re.compile(r"error|aborted|interrupted|without convergence|no convergence|"
                               r"timestep too small|is not available|no such vector", re.IGNORECASE)
