@@ -46,7 +46,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(en) i(vdd)
-tran 20n 81u
+* Steps of at most 200 ns; the currents are read in the quiet end of each EN
+* interval. Against 20 ns steps at fast and 125 C, IDD was the same to 1 nA
+* and the disabled IDD 0.3% higher, in a fifth of the time.
+tran 20n 81u 0 200n
 
 wrdata iq.txt i(vdd) v(en)
 .endc

@@ -129,11 +129,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* Sparse, because KLU found no operating point in some runs of every clean
-* clone, at corners and codes that changed from one clone to the next, with
-* or without a gmin of 1e-10 S. Sparse takes about five times as long here.
-option sparse
-
 * operating point beside the AC figures
 * The op plot takes its first node as scale, so a scale of its own keeps the
 * header of op.txt fixed.

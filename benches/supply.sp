@@ -47,7 +47,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(vref)
-tran 10n 102u
+* Steps of at most 50 ns. The recovery times moved by under 0.07 us against
+* 10 ns steps at slow_hot, and the run took a quarter of the time.
+tran 10n 102u 0 50n
 wrdata supply.txt v(vdd) v(vref)
 .endc
 .end

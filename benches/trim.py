@@ -47,9 +47,10 @@ def sweep(folder, name, code, includes, wakes=False):
     """VREF from -40 to 125 C at code, in a folder of its own.
 
     KLU, the solver of the configuration, found no operating point from the
-    deck's starting point in some mismatch samples, where Sparse does. A failed
-    run is made again with its sweeps under Sparse and its wakes under KLU, and
-    then all under Sparse, and says so.
+    deck's starting point in some mismatch samples, where Sparse does, until the
+    configuration gave every node a 100 TOhm shunt. A run that fails all the same
+    is made again with its sweeps under Sparse and its wakes under KLU, and then
+    all under Sparse, and says so.
     """
     sweep_folder = os.path.join(folder, name)
     os.makedirs(sweep_folder, exist_ok=True)

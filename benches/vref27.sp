@@ -43,8 +43,12 @@ CL    vref 0    2p
 .control
 set num_threads=1
 
+* Only the settled end is read, so steps may grow to 250 ns once VREF is
+* settled, under gear: trapezoidal steps of that size stalled in an npn13G2
+* on the EN edge. VREF agrees with 20 ns trapezoidal steps within 0.1 uV at tt.
 save v(vref)
-tran 20n 40u
+option method=gear
+tran 20n 40u 0 250n
 meas tran vref avg v(vref) from=36u to=40u
 .endc
 .end

@@ -1,0 +1,52 @@
+Operating points under KLU, and the time of the sign-off
+========================================================
+
+Under KLU, the solver of every transistor run, the operating point failed in a few runs of
+every clean-clone sign-off, at corners, codes and mismatch samples that changed from one clone
+to the next. The stability bench had moved to Sparse for it, at 250 to 500 s a run against
+about 50 s, and the trim search ran a failed part again under Sparse, for up to 14 minutes.
+The clean-clone run of e6821ec ended SIGNOFF OPEN in 2432 s on 8 cores, 16,500 CPU seconds;
+the stability bench took 4341 of them and the trim search about 5000.
+
+Cause. The decks of the failed runs of that sign-off were run again outside CI, one at a time.
+The trim search's part 1 at the crossing lost the operating point at EN low and 27 C before
+its wake, with "timestep too small" in ngspice's transient operating point and a dummy npn13G2
+of hbt_array (all four terminals on VSS) named as the trouble. Part 4 at tt lost the one at
+25 C ahead of its drift sweep. The dummies' inner nodes are held by little more than junctions
+at zero bias. The cause of a second weakness was not found: in every run the direct Newton
+iteration fails, and each operating point of the whole circuit goes through gmin stepping,
+about 650 iterations. It failed from the drift bench's nodesets, from nodesets on all 1421
+named nodes at their solution, and with the tolerances eased a hundredfold, with every named
+node voltage still between iterations; the inner nodes of the PSP devices, which ngspice's
+report leaves out, were not examined.
+
+Fix. ``rshunt=1e14`` in the configuration's options, a 100 TOhm resistor from every node to
+ground. In these reruns (schematic of the blocks, extracted arrays):
+
+- part 1 at the crossing ran its three wakes under KLU with a shunt of 1e12 or 1e14 Ohm, and
+  failed again at 1e15 Ohm;
+- part 4 at tt ran its sweeps and wakes under KLU. VREF at 25 C was 0.39752418 V against
+  0.39752343 V under Sparse without the shunt, and the span of the sweep 2.06692 mV against
+  2.06673 mV;
+- the stability bench under KLU with the shunt gave the margins of Sparse within 0.003 degree
+  at slow_hot with code 0, at slow with code 0, at tt with code 127 and at the crossing, and
+  VREF at the operating point within 0.8 uV, in 32 to 58 s a run.
+
+The stability bench runs under KLU again. The trim search keeps its Sparse retries for a part
+that the shunt does not cure, and says so when it uses them.
+
+The transients were the rest of the time. Where a bench reads only a settled value or the
+quiet end of an interval, its steps may now grow once the circuit is quiet (reruns at one
+corner, against the old step limit):
+
+- drift bench, check wakes at most 250 ns: the settled values within 0.01 uV at tt; 87 s to
+  61 s a run;
+- vref27 at most 250 ns under gear (trapezoidal steps of that size stalled in an npn13G2 on
+  the EN edge): VREF the same to 0.1 uV at tt; 37 s to 17 s;
+- supply bench at most 50 ns: the recovery times 0.07 us and 0.01 us longer at slow_hot;
+  117 s to 30 s;
+- iq bench at most 200 ns: IDD the same within 1 nA, the disabled IDD 0.3% higher at fast and
+  125 C; 68 s to 14 s.
+
+The wake and startup benches keep their step limits, because the wake bench times edges and
+reads the lowest E1, and the startup bench stalled at larger steps.
