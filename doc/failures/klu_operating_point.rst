@@ -28,9 +28,10 @@ ground. In these reruns (schematic of the blocks, extracted arrays):
 - part 4 at tt ran its sweeps and wakes under KLU. VREF at 25 C was 0.39752418 V against
   0.39752343 V under Sparse without the shunt, and the span of the sweep 2.06692 mV against
   2.06673 mV;
-- the stability bench under KLU with the shunt gave the margins of Sparse within 0.003 degree
-  at slow_hot with code 0, at slow with code 0, at tt with code 127 and at the crossing, and
-  VREF at the operating point within 0.8 uV, in 32 to 58 s a run.
+- the stability bench under KLU gave the margins of Sparse within 0.003 degree at slow_hot
+  with code 0, at slow with code 0, at tt with code 127 and at the crossing with a shunt of
+  1e12 Ohm, and at all but tt with code 127 with 1e14 Ohm, where VREF at the operating point
+  was within 0.8 uV of Sparse's, in 32 to 58 s a run.
 
 The stability bench runs under KLU again. The trim search keeps its Sparse retries for a part
 that the shunt does not cure, and says so when it uses them.
