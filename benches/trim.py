@@ -23,6 +23,8 @@ DRIFT_DECK  = os.path.join(ROOT, "benches", "drift.sp")
 TOP         = os.path.join(ROOT, "cells", "amber_ref.sp")
 SWEEPS      = ("drift_hot.txt", "drift_cold.txt")
 TEMP_SCALES = ("temp-sweep",)
+WAKE_TRAN   = "tran 20n 25u"            # each check wake of the drift testbench
+WAKE_TRAN_QUIET = "tran 20n 25u 0 250n"  # the same, with longer steps once quiet
 
 
 # -----------------------------------------------------------------------------
@@ -46,11 +48,15 @@ def sweep_deck(code, includes, wakes):
 def sweep(folder, name, code, includes, wakes=False):
     """VREF from -40 to 125 C at code, in a folder of its own.
 
-    KLU, the solver of the configuration, found no operating point from the
-    deck's starting point in some mismatch samples, where Sparse does, until the
-    configuration gave every node a 100 TOhm shunt. A run that fails all the same
-    is made again with its sweeps under Sparse and its wakes under KLU, and then
-    all under Sparse, and says so.
+    The check wakes first run with steps of up to 250 ns once VREF is quiet,
+    which gave the settled values of 20 ns steps within 0.01 uV and a third of
+    the time, but stalled one part 0.11 us after the EN edge, where the drift
+    testbench's 20 ns steps run through; such a run is made again as the drift
+    testbench has it. KLU, the solver of the configuration, found no operating
+    point from the deck's starting point in some mismatch samples, where Sparse
+    does, even with the configuration's 100 TOhm node shunt. A run that fails
+    under KLU is made again with its sweeps under Sparse and its wakes under KLU,
+    and then all under Sparse. Every run made again says so.
     """
     sweep_folder = os.path.join(folder, name)
     os.makedirs(sweep_folder, exist_ok=True)
@@ -60,7 +66,11 @@ def sweep(folder, name, code, includes, wakes=False):
     sparse = deck.replace("\n.control\n", "\n.option sparse\n.control\n")
     mixed = sparse.replace("\n* wakes at fixed temperature", "\noption klu\n* wakes at fixed temperature")
     attempts = [("KLU", deck), ("Sparse for the sweeps and KLU for the wakes", mixed), ("Sparse", sparse)]
-    if not wakes:
+    if wakes:
+        if deck.count(f"\n{WAKE_TRAN}\n") != 3:
+            raise BenchError(f"{name}: the deck has not three wakes of '{WAKE_TRAN}' to give longer steps")
+        attempts.insert(0, ("KLU with wake steps of up to 250 ns", deck.replace(WAKE_TRAN, WAKE_TRAN_QUIET)))
+    else:
         attempts.pop(1)
     for number, (solver, text) in enumerate(attempts):
         try:

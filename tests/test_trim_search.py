@@ -33,6 +33,26 @@ def test_sweep_deck_keeps_the_wakes():
     assert all(name in deck for name in ("wake_m40.txt", "wake_27.txt", "wake_125.txt"))
 
 
+def test_sweep_runs_again_as_the_drift_testbench_has_it(tmp_path, monkeypatch):
+    # The first attempt gives the wakes longer steps; when it fails, the next
+    # runs the deck as the drift testbench has it, under KLU.
+    decks = []
+
+    def fake_run(folder, name, text):
+        decks.append(text)
+        if len(decks) == 1:
+            raise trim.BenchError("Timestep too small")
+        for table in trim.SWEEPS:
+            Path(folder, table).write_text("temp-sweep v(vref)\n25 0.4\n30 0.4\n")
+
+    monkeypatch.setattr(trim, "run", fake_run)
+    trim.sweep(str(tmp_path), "untrimmed", 64, ["header.spice"], wakes=True)
+    assert len(decks) == 2
+    assert decks[0].count("tran 20n 25u 0 250n") == 3
+    assert decks[1].count("tran 20n 25u\n") == 3 and "250n" not in decks[1]
+    assert ".option sparse" not in decks[1]
+
+
 # -----------------------------------------------------------------------------
 # report
 # -----------------------------------------------------------------------------

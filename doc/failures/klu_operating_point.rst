@@ -40,8 +40,11 @@ The transients were the rest of the time. Where a bench reads only a settled val
 quiet end of an interval, its steps may now grow once the circuit is quiet (reruns at one
 corner, against the old step limit):
 
-- drift bench, check wakes at most 250 ns: the settled values within 0.01 uV at tt; 87 s to
-  61 s a run;
+- drift bench, check wakes at most 250 ns: the settled values within 0.01 uV at tt, and 87 s
+  to 61 s a run. In ``make trim`` one part at slow and at slow_hot (sample 33) then stalled in
+  an npn13G2 0.11 us after the EN edge of its 27 C wake, at steps of up to 100 or 250 ns and
+  under either solver, and ran through at 20 ns. The drift bench keeps 20 ns. The trim search
+  tries 250 ns first and runs a part that stalls again at 20 ns;
 - vref27 at most 250 ns under gear (trapezoidal steps of that size stalled in an npn13G2 on
   the EN edge): VREF the same to 0.1 uV at tt; 37 s to 17 s;
 - supply bench at most 50 ns: the recovery times 0.07 us and 0.01 us longer at slow_hot;
@@ -49,5 +52,10 @@ corner, against the old step limit):
 - iq bench at most 200 ns: IDD the same within 1 nA, the disabled IDD 0.3% higher at fast and
   125 C; 68 s to 14 s.
 
-The wake and startup benches keep their step limits, because the wake bench times edges and
-reads the lowest E1, and the startup bench stalled at larger steps.
+vref27 ran all 40 samples at tt so, with the spread equal to the sign-off's to six digits. The
+wake and startup benches keep their step limits, because the wake bench times edges and reads
+the lowest E1, and the startup bench stalled at larger steps.
+
+In the same ``make trim``, KLU with the shunt still found no operating point at 25 C ahead of
+the drift sweep in 9 of the first 73 parts; each converged when run again with its sweeps
+under Sparse and its wakes under KLU.
