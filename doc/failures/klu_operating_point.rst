@@ -52,7 +52,7 @@ corner, against the old step limit):
 - iq bench at most 200 ns: IDD the same within 1 nA, the disabled IDD 0.3% higher at fast and
   125 C; 68 s to 14 s.
 
-vref27 ran all 40 samples at tt so, with the spread equal to the sign-off's to six digits. The
+vref27 ran all 40 samples at tt so, with the spread equal to the sign-off's to five digits. The
 wake and startup benches keep their step limits, because the wake bench times edges and reads
 the lowest E1, and the startup bench stalled at larger steps.
 
