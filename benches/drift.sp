@@ -67,19 +67,22 @@ wrdata drift_cold.txt v(vref)
 
 * wakes at fixed temperature, the check on the sweep
 * Trapezoidal steps stall in QY's thermal node on the EN edge at slow and 3.6 V.
-* Steps stay at 20 ns: with at most 100 or 250 ns, one mismatch sample at slow
-* stalled in an npn13G2 0.11 us after the EN edge, where 20 ns runs through.
+* Only the settled end is read, so steps may grow to 250 ns once VREF is quiet;
+* the settled values agree with 20 ns steps within 0.01 uV at tt. One mismatch
+* part at slow stalled so in an npn13G2 0.11 us after the EN edge and ran
+* through at 20 ns, which the trim search falls back to; a stall here fails the
+* run, it never passes it.
 option abstol=1e-12 method=gear
 alter @vens[dc] = 0
 save v(vref)
 option temp=-40
-tran 20n 25u
+tran 20n 25u 0 250n
 wrdata wake_m40.txt v(vref)
 option temp=27
-tran 20n 25u
+tran 20n 25u 0 250n
 wrdata wake_27.txt v(vref)
 option temp=125
-tran 20n 25u
+tran 20n 25u 0 250n
 wrdata wake_125.txt v(vref)
 .endc
 .end

@@ -4,6 +4,7 @@
 # -----------------------------------------------------------------------------
 
 import os
+import re
 import sys
 
 import numpy as np
@@ -23,63 +24,86 @@ DRIFT_DECK  = os.path.join(ROOT, "benches", "drift.sp")
 TOP         = os.path.join(ROOT, "cells", "amber_ref.sp")
 SWEEPS      = ("drift_hot.txt", "drift_cold.txt")
 TEMP_SCALES = ("temp-sweep",)
-WAKE_TRAN   = "tran 20n 25u"            # each check wake of the drift testbench
-WAKE_TRAN_QUIET = "tran 20n 25u 0 250n"  # the same, with longer steps once quiet
+SWEEPS_MARK = "* sweeps from 25 C"
+WAKES_MARK  = "* wakes at fixed temperature"
+NODESET     = re.compile(r"^\.nodeset .*\n(?:\+.*\n)*", re.MULTILINE)
+WAKE_TRAN   = "tran 20n 25u 0 250n"     # each check wake of the drift testbench
+WAKE_TRAN_SHORT = "tran 20n 25u"         # the same, with steps of 20 ns throughout
 
 
 # -----------------------------------------------------------------------------
 # drift sweeps at one code
 # -----------------------------------------------------------------------------
 
-def sweep_deck(code, includes, wakes):
-    """The drift testbench at code, with or without its check wakes."""
+def sweep_deck(code, includes, part):
+    """The drift testbench at code, its sweeps ("sweeps") or its check wakes ("wakes").
+
+    The wakes deck leaves out the sweeps and the nodesets, which hold the
+    enabled working point: from them, KLU found no operating point at EN low
+    before the 27 C wake of a part at the crossing, and without them it did.
+    """
     with open(DRIFT_DECK) as handle:
         text = handle.read()
-    start, end = text.find("* wakes at fixed temperature"), text.find(".endc")
-    if start < 0 or end < start or text.count(".param trim_code = 64") != 1 \
+    sweeps, wakes, end = (text.find(mark) for mark in (SWEEPS_MARK, WAKES_MARK, ".endc"))
+    nodesets = NODESET.findall(text)
+    if not 0 <= sweeps < wakes < end or len(nodesets) != 1 or text.count(".param trim_code = 64") != 1 \
             or text.count(".include cells/amber_ref.sp") != 1:
-        raise BenchError("benches/drift.sp has changed shape: no wakes section, code or top include")
-    if not wakes:
-        text = text[:start] + text[end:]
+        raise BenchError("benches/drift.sp has changed shape: no sweeps, wakes, nodeset card, code or top include")
+    if part == "sweeps":
+        text = text[:wakes] + text[end:]
+    elif part == "wakes":
+        text = text[:sweeps] + text[wakes:]
+        text = text.replace(nodesets[0], "")
+    else:
+        raise BenchError(f"no part {part} of the drift testbench")
     text = text.replace(".param trim_code = 64", f".param trim_code = {code}")
     return text.replace(".include cells/amber_ref.sp", "\n".join(f".include {path}" for path in includes))
 
 
-def sweep(folder, name, code, includes, wakes=False):
-    """VREF from -40 to 125 C at code, in a folder of its own.
-
-    The check wakes first run with steps of up to 250 ns once VREF is quiet,
-    which gave the settled values of 20 ns steps within 0.01 uV and a third of
-    the time, but stalled one part 0.11 us after the EN edge, where the drift
-    testbench's 20 ns steps run through; such a run is made again as the drift
-    testbench has it. KLU, the solver of the configuration, found no operating
-    point from the deck's starting point in some mismatch samples, where Sparse
-    does, even with the configuration's 100 TOhm node shunt. A run that fails
-    under KLU is made again with its sweeps under Sparse and its wakes under KLU,
-    and then all under Sparse. Every run made again says so.
-    """
-    sweep_folder = os.path.join(folder, name)
-    os.makedirs(sweep_folder, exist_ok=True)
-    deck = sweep_deck(code, includes, wakes)
-    if deck.count("\n.control\n") != 1:
-        raise BenchError(f"{name}: the deck has no single .control line to put Sparse before")
-    sparse = deck.replace("\n.control\n", "\n.option sparse\n.control\n")
-    mixed = sparse.replace("\n* wakes at fixed temperature", "\noption klu\n* wakes at fixed temperature")
-    attempts = [("KLU", deck), ("Sparse for the sweeps and KLU for the wakes", mixed), ("Sparse", sparse)]
-    if wakes:
-        if deck.count(f"\n{WAKE_TRAN}\n") != 3:
-            raise BenchError(f"{name}: the deck has not three wakes of '{WAKE_TRAN}' to give longer steps")
-        attempts.insert(0, ("KLU with wake steps of up to 250 ns", deck.replace(WAKE_TRAN, WAKE_TRAN_QUIET)))
-    else:
-        attempts.pop(1)
-    for number, (solver, text) in enumerate(attempts):
+def run_first_that_runs(folder, name, attempts):
+    """Run each deck of attempts in turn until one runs, and say which failed."""
+    for number, (how, text) in enumerate(attempts):
         try:
-            run(sweep_folder, name, text)
-            break
+            run(folder, name, text)
+            return
         except BenchError as error:
             if number == len(attempts) - 1:
                 raise
-            print(f"trim.py: {name} failed under {solver}, run again: {error}", file=sys.stderr)
+            print(f"trim.py: {name} failed {how}, run again: {error}", file=sys.stderr)
+
+
+def sweep(folder, name, code, includes, wakes=False):
+    """VREF from -40 to 125 C at code, in a folder of its own, with the check wakes if asked.
+
+    KLU, the solver of the configuration, found no operating point at 25 C in
+    some mismatch samples, where Sparse does, even with the configuration's
+    100 TOhm node shunt, so failed sweeps are run again under Sparse. The check
+    wakes run as the drift testbench has them, with steps of up to 250 ns once
+    VREF is quiet, which stalled one part 0.11 us after the EN edge; such wakes
+    are run again with 20 ns steps throughout, which ran through, and then
+    under Sparse. Every run made again says so.
+    """
+    sweep_folder = os.path.join(folder, name)
+    os.makedirs(sweep_folder, exist_ok=True)
+    decks = {"sweeps": sweep_deck(code, includes, "sweeps")}
+    if wakes:
+        decks["wakes"] = sweep_deck(code, includes, "wakes")
+    for part, deck in decks.items():
+        if deck.count("\n.control\n") != 1:
+            raise BenchError(f"{name}: the {part} deck has no single .control line to put Sparse before")
+    sweeps = decks["sweeps"]
+    run_first_that_runs(sweep_folder, name, [
+        ("under KLU", sweeps),
+        ("under Sparse", sweeps.replace("\n.control\n", "\n.option sparse\n.control\n"))])
+    if wakes:
+        deck = decks["wakes"]
+        if deck.count(f"\n{WAKE_TRAN}\n") != 3:
+            raise BenchError(f"{name}: the deck has not three wakes of '{WAKE_TRAN}' to give shorter steps")
+        short = deck.replace(WAKE_TRAN, WAKE_TRAN_SHORT)
+        run_first_that_runs(sweep_folder, f"{name}_wakes", [
+            ("under KLU with steps of up to 250 ns", deck),
+            ("under KLU with 20 ns steps", short),
+            ("under Sparse with 20 ns steps", short.replace("\n.control\n", "\n.option sparse\n.control\n"))])
     tables = [read_table(os.path.join(sweep_folder, table), TEMP_SCALES, columns=("v(vref)",))
               for table in SWEEPS]
     temperature, vref = join_sweeps([(table.scale, table.real("v(vref)")) for table in tables])

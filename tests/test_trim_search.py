@@ -6,6 +6,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
@@ -20,37 +22,48 @@ REPORT = ROOT / "benches" / "trim_report.py"
 
 
 def test_sweep_deck_sets_code_and_includes():
-    deck = trim.sweep_deck(80, ["header.spice", "cells.spice", "top.sp"], wakes=False)
+    deck = trim.sweep_deck(80, ["header.spice", "cells.spice", "top.sp"], "sweeps")
     assert ".param trim_code = 80" in deck and ".param trim_code = 64" not in deck
     assert deck.count(".include header.spice") == 1 and ".include cells/amber_ref.sp" not in deck
     assert "dc temp 25 125 5" in deck and "dc temp 25 -40 -5" in deck
     assert "tran " not in deck and deck.count(".endc") == 1
+    assert deck.count(".nodeset ") == 1
 
 
-def test_sweep_deck_keeps_the_wakes():
-    deck = trim.sweep_deck(64, ["header.spice"], wakes=True)
-    assert deck.count("tran 20n 25u") == 3
+def test_wakes_deck_has_the_wakes_alone():
+    deck = trim.sweep_deck(64, ["header.spice"], "wakes")
+    assert deck.count("tran 20n 25u 0 250n") == 3 and "dc temp" not in deck
     assert all(name in deck for name in ("wake_m40.txt", "wake_27.txt", "wake_125.txt"))
+    # the nodesets hold the enabled working point, not the EN-low one
+    assert ".nodeset" not in deck and "\n+ v(" not in deck
+    assert "alter @vens[dc] = 0" in deck and deck.count(".endc") == 1
 
 
-def test_sweep_runs_again_as_the_drift_testbench_has_it(tmp_path, monkeypatch):
-    # The first attempt gives the wakes longer steps; when it fails, the next
-    # runs the deck as the drift testbench has it, under KLU.
+def test_sweep_deck_refuses_an_unknown_part():
+    with pytest.raises(trim.BenchError):
+        trim.sweep_deck(64, ["header.spice"], "noise")
+
+
+def test_sweep_runs_failed_decks_again(tmp_path, monkeypatch):
+    # The sweeps run under KLU, then Sparse; the wakes first as the drift
+    # testbench has them, then with 20 ns steps, then under Sparse.
     decks = []
 
     def fake_run(folder, name, text):
-        decks.append(text)
-        if len(decks) == 1:
+        decks.append((name, text))
+        if len(decks) in (1, 3):
             raise trim.BenchError("Timestep too small")
         for table in trim.SWEEPS:
             Path(folder, table).write_text("temp-sweep v(vref)\n25 0.4\n30 0.4\n")
 
     monkeypatch.setattr(trim, "run", fake_run)
     trim.sweep(str(tmp_path), "untrimmed", 64, ["header.spice"], wakes=True)
-    assert len(decks) == 2
-    assert decks[0].count("tran 20n 25u 0 250n") == 3
-    assert decks[1].count("tran 20n 25u\n") == 3 and "250n" not in decks[1]
-    assert ".option sparse" not in decks[1]
+    names = [name for name, _ in decks]
+    assert names == ["untrimmed", "untrimmed", "untrimmed_wakes", "untrimmed_wakes"]
+    assert ".option sparse" not in decks[0][1] and ".option sparse" in decks[1][1]
+    assert decks[2][1].count("tran 20n 25u 0 250n") == 3
+    assert decks[3][1].count("tran 20n 25u\n") == 3 and "250n" not in decks[3][1]
+    assert ".option sparse" not in decks[3][1]
 
 
 # -----------------------------------------------------------------------------

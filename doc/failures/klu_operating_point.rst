@@ -43,8 +43,9 @@ corner, against the old step limit):
 - drift bench, check wakes at most 250 ns: the settled values within 0.01 uV at tt, and 87 s
   to 61 s a run. In ``make trim`` one part at slow and at slow_hot (sample 33) then stalled in
   an npn13G2 0.11 us after the EN edge of its 27 C wake, at steps of up to 100 or 250 ns and
-  under either solver, and ran through at 20 ns. The drift bench keeps 20 ns. The trim search
-  tries 250 ns first and runs a part that stalls again at 20 ns;
+  under either solver, and ran through at 20 ns. A stall fails the run and never passes it, so
+  the drift bench keeps 250 ns at its ten nominal corners, and the trim search runs a part
+  whose wakes stall again at 20 ns;
 - vref27 at most 250 ns under gear (trapezoidal steps of that size stalled in an npn13G2 on
   the EN edge): VREF the same to 0.1 uV at tt; 37 s to 17 s;
 - supply bench at most 50 ns: the recovery times 0.07 us and 0.01 us longer at slow_hot;
@@ -58,4 +59,10 @@ the lowest E1, and the startup bench stalled at larger steps.
 
 In the same ``make trim``, KLU with the shunt still found no operating point at 25 C ahead of
 the drift sweep in 9 of the first 73 parts; each converged when run again with its sweeps
-under Sparse and its wakes under KLU.
+under Sparse and its wakes under KLU. In the clean-clone run of 0c75c9b (2147 s, SIGNOFF OPEN)
+part 16 at the crossing lost the operating point at EN low before its 27 C wake under KLU,
+with a dummy npn13G2 named as the trouble, and ran 858 s under Sparse, the last run of the
+sign-off. The same operating point converged under KLU once the drift bench's nodesets were
+left out: they hold the enabled working point (E1 at 0.74 V, PG at VDD - 1.3 V), far from the
+powered-down one. The trim search therefore runs the check wakes in a deck of their own,
+without the nodesets, and part 16 then ran through under KLU at the first attempt in 92 s.

@@ -34,6 +34,8 @@ by about 60 uV and the margins by less than 0.01 degree. In the clean-clone run 
 gmin, the stability bench found no operating point at the crossing and at tt with code 127
 instead, where it had converged before. The stability bench therefore runs under Sparse,
 which took 248 s a run against about 50 s under KLU and converged at slow_hot and code 0.
+It has since returned to KLU, with a node shunt of 100 TOhm in every run (*Operating points
+under KLU, and the time of the sign-off*).
 
 The slowness of Sparse on the extracted array comes from its capacitors. The extraction and
 the moved film capacitance join the 615 nodes of res_array by 5830 coupling pairs, and

@@ -239,13 +239,15 @@ and the kit's OpenROAD flow). The register is not built yet, so those rows stand
 signoff/pending, beside the project's own rows for the register and its planted logic fault,
 and amber_ref.toml ends SIGNOFF OPEN until they are met.
 
-Every run uses ngspice's KLU solver (`[spice] options = "reltol=1e-4 klu"`), because with the
-tree's 254 switches an iteration under Sparse cost 4.7 times as much as before. ngspice runs no noise
-analysis under KLU, so the noise testbench and the model's noise point keep Sparse. Where KLU
-finds no operating point, the trim search and the model bench run the deck again under Sparse.
-The stability testbench runs under Sparse, because under KLU its operating point failed in one
-or two of its 15 runs in every clean clone, at corners and codes that changed from one clone to
-the next, with or without a gmin of 1e-10 S (*Simulation time of the trim tree*, doc/failures).
+Every run uses ngspice's KLU solver with a 100 TOhm shunt from every node to ground
+(`[spice] options = "reltol=1e-4 klu rshunt=1e14"`), because with the tree's 254 switches an
+iteration under Sparse cost 4.7 times as much as before. Without the shunt, KLU lost the
+operating point in a few runs of every clean clone, with a dummy npn13G2 named as the trouble;
+with it, VREF moved by under 1 uV and the margins by under 0.003 degree in the runs made again
+(*Operating points under KLU, and the time of the sign-off*, doc/failures). ngspice runs no
+noise analysis under KLU, so the noise testbench and the model's noise point keep Sparse. Where
+KLU still finds no operating point, the trim search and the model bench run the deck again under
+Sparse.
 
 The tool's extraction of res_array leaves each of its 243 rppd films as a node of its own, held
 to ground by 1e15 Ohm, and such nodes had made a drift run about eight times slower before the
