@@ -129,6 +129,13 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
+* The code that the code sources set, read before the first analysis so that
+* the vector stays in the const plot, where every later plot sees it. Away
+* from the middle code only the amp_sum loop runs, the one that the tree is
+* in; the bench stability_trim reads it there, and the bench stability reads
+* all four loops at the middle code.
+let code_set = @etrim0[gain] + 2*@etrim1[gain] + 4*@etrim2[gain] + 8*@etrim3[gain] + 16*@etrim4[gain] + 32*@etrim5[gain] + 64*@etrim6[gain]
+
 * operating point beside the AC figures
 * The op plot takes its first node as scale, so a scale of its own keeps the
 * header of op.txt fixed.
@@ -140,6 +147,7 @@ wrdata op.txt v(vref) i(vsup)
 * The runs are written out loop by loop. A probe name built from a variable
 * inside alter left the sources unaltered, and every table came out zero.
 
+if code_set = 64
 * ptat loop at PG
 alter @v.xdut.vstb_ptat[acmag] = 1
 ac dec 20 1 1g
@@ -159,6 +167,7 @@ alter @i.xdut.istb_vbe2[acmag] = 1
 ac dec 20 1 1g
 wrdata stb_vbe2_i.txt v(xdut.b2) i(v.xdut.vstb_vbe2)
 alter @i.xdut.istb_vbe2[acmag] = 0
+end
 
 * sum loop at VBG
 alter @v.xdut.vstb_sum[acmag] = 1
@@ -170,6 +179,7 @@ ac dec 20 1 1g
 wrdata stb_sum_i.txt v(xdut.vbg) i(v.xdut.vstb_sum)
 alter @i.xdut.istb_sum[acmag] = 0
 
+if code_set = 64
 * gm loop at GATE
 alter @v.xdut.vstb_gm[acmag] = 1
 ac dec 20 1 1g
@@ -179,5 +189,6 @@ alter @i.xdut.istb_gm[acmag] = 1
 ac dec 20 1 1g
 wrdata stb_gm_i.txt v(xdut.gate) i(v.xdut.vstb_gm)
 alter @i.xdut.istb_gm[acmag] = 0
+end
 .endc
 .end
