@@ -46,9 +46,11 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(en) i(vdd)
-* Steps of at most 200 ns; the currents are read in the quiet end of each EN
-* interval. Against 20 ns steps at fast and 125 C, IDD was the same to 1 nA
-* and the disabled IDD 0.3% higher, in a fifth of the time.
+* Steps of at most 200 ns under gear; the currents are read in the quiet end
+* of each EN interval. Trapezoidal steps of that size stalled in an npn13G2 on
+* the EN edge at slow and 125 C. Against 20 ns trapezoidal steps, IDD was the
+* same within 1 nA and the disabled IDD up to 1.2% higher (slow, 125 C).
+option method=gear
 tran 20n 81u 0 200n
 
 wrdata iq.txt i(vdd) v(en)

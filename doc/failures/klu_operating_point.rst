@@ -50,8 +50,11 @@ corner, against the old step limit):
   the EN edge): VREF the same to 0.1 uV at tt; 37 s to 17 s;
 - supply bench at most 50 ns: the recovery times 0.07 us and 0.01 us longer at slow_hot;
   117 s to 30 s;
-- iq bench at most 200 ns: IDD the same within 1 nA, the disabled IDD 0.3% higher at fast and
-  125 C; 68 s to 14 s.
+- iq bench at most 200 ns under gear: IDD the same within 1 nA, the disabled IDD 0.3% higher at
+  fast and 1.2% higher at slow, both at 125 C; 68 s to 14 s. With trapezoidal steps of that
+  size the clean-clone run of f42d14b stalled in an npn13G2 on the EN edge at slow and
+  slow_hot, both at 125 C, and the stretch row disabled_current was left unmeasured there
+  without failing the run;
 
 vref27 ran all 40 samples at tt so, with the spread equal to the sign-off's to five digits. The
 wake and startup benches keep their step limits, because the wake bench times edges and reads
