@@ -23,7 +23,7 @@ Every figure below names its source. *Extracted core* means the whole circuit in
 hbt_array and res_array extracted from their drawn layout and every other block, the trim tree
 among them, on its schematic with estimated wire loads. *Model* means the Python model of
 model/, fitted at the same corner. Unless a row says otherwise, figures come from the
-clean-clone CI run of c3b8107, which ran ``signoff run`` on each configuration in signoff/,
+clean-clone CI run of a7b633b, which ran ``signoff run`` on each configuration in signoff/,
 with the bench named in the row. Every testbench holds the code at 64 unless a row names
 another.
 
@@ -141,7 +141,7 @@ register is not built yet, and they stand open in signoff/pending.
      - iq
    * - Disabled current at 125 C (stretch)
      - at most 100 nA
-     - 7.1 nA
+     - 7.2 nA
      - fast, 125 C
      - extracted core
      - iq
@@ -201,7 +201,7 @@ register is not built yet, and they stand open in signoff/pending.
      - stability
    * - Model against transistors, VREF from -40 to 125 C
      - at most 0.5 mV
-     - 0.060 mV
+     - 0.059 mV
      - fast
      - model and extracted core
      - model
@@ -237,13 +237,13 @@ register is not built yet, and they stand open in signoff/pending.
      - wake
    * - Recovery after a 10 us supply ramp (own)
      - at most 20 us
-     - 11.5 us
+     - 11.6 us
      - slow_hot
      - extracted core
      - supply
    * - Recovery after a dip to 1.0 V (own)
      - at most 20 us
-     - 1.75 us
+     - 1.76 us
      - slow_hot
      - extracted core
      - supply
@@ -254,11 +254,8 @@ register is not built yet, and they stand open in signoff/pending.
      - device bench
      - dev_leak
 
-In this run the stability bench found no operating point at the crossing at the middle code, so
-the four phase-margin rows above cover tt, slow, fast and slow_hot, and the run failed its
-sign-off (section 11). The clean-clone CI run of 0989a28, which differs only in the stability
-bench's gmin, gave 72.9, 84.3, 52.8 and 76.5 degrees at the crossing for the PTAT, amp_vbe2,
-amp_sum and gm_ref loops, none of them the worst.
+At the crossing the four loops have 72.9, 84.3, 52.8 and 76.5 degrees (PTAT, amp_vbe2, amp_sum
+and gm_ref), none of them the worst.
 
 The drift rows over mismatch take the untrimmed run of the trim search, which is the drift
 testbench with its check wakes at the middle code, over 16 samples at tt and 16 at the
@@ -400,7 +397,7 @@ only.
 =====================
 
 EN low turns every bias line off, pulls VBG, VREF, B2, C2, E1 and BZ to VSS and holds the
-start-up off. The supply current at 125 C then falls to 1.3 to 7.1 nA, the highest at fast (iq
+start-up off. The supply current at 125 C then falls to 1.3 to 7.2 nA, the highest at fast (iq
 bench). Because E1 and BZ are discharged, a short EN-low pulse leaves no charge that could hide
 the zero-current state from the start-up. The wake after 1 us and after 10 us of EN low is
 about as long as the first wake (section 3).
@@ -457,7 +454,7 @@ QZ, BJT2) with finite beta, QY's self-heating and BJT2's substrate leakage, r(T)
 unit and of the tap with TC1 and TC2, and the offsets and mirror ratios of the blocks. The
 resistor ratios follow from the counts of units and taps with the fitted resistance of each,
 and the block sweep confirms R4/R3 within 172 ppm and R1/R2 within 48.9 ppm over temperature at
-every corner. The model meets the transistors within 0.041 to 0.060 mV from -40 to 125 C at
+every corner. The model meets the transistors within 0.040 to 0.059 mV from -40 to 125 C at
 every corner. Two systematic terms are given below at tt, from the model.
 
 .. list-table::
@@ -897,7 +894,7 @@ The effects of the tree are given below at the end codes, where they are largest
      - 48.0 deg
      - fast, code 0
      - extracted core
-     - stability
+     - stability_trim
    * - Noise at 1 kHz, codes 0 and 127 (noise_trim)
      - at most 250 nV/rtHz
      - 209 nV/rtHz
@@ -906,7 +903,7 @@ The effects of the tree are given below at the end codes, where they are largest
      - noise
    * - X against its tap from the tree's leakage, codes 0, 64 and 127 (tree_leakage)
      - at most 100 uV
-     - 2.0 uV
+     - 2.1 uV
      - slow, 125 C
      - device bench
      - dev_tree
@@ -920,10 +917,8 @@ The effects of the tree are given below at the end codes, where they are largest
 The tree hangs about half a picofarad of junctions on the string, whose pole near 2 MHz cost
 the amp_sum loop 16 degrees at tt before the 0.25 pF capacitor from VBG to X was added (*Phase
 margin of the amp_sum loop with the trim tree*, doc/failures). With it the margin is 49.1 to
-54.7 degrees at the middle code over tt, slow, fast and slow_hot, and 48.0 to 57.5 degrees at
-the end codes over the five corners except tt at code 127, where the stability bench found no
-operating point in this run. The run of 0989a28 gave 53.3 degrees there, and 67.3 uA of supply
-current. An end code changes the weight of VBE1 and with it amp_sum's noise gain, so at slow
+54.7 degrees at the middle code over the five corners, and 48.0 to 57.5 degrees at the end
+codes (bench stability_trim, the stability bench with the amp_sum loop alone). An end code changes the weight of VBE1 and with it amp_sum's noise gain, so at slow
 and 125 C the noise is 169 and 209 nV/rtHz at codes 0 and 127 against 186 nV/rtHz at the middle
 code. The leakage of the switches at 125 C is the only current that the tree puts into the
 string. The tree draws no static current, and the supply current moves with the code only
@@ -990,7 +985,7 @@ slow_hot.
      - 51 to 88
      - 25 to 80
    * - Extracted core, 27 and 125 C: mean / sigma (ppm/C)
-     - 3.4 / 0.8
+     - 3.3 / 0.8
      - not run yet (make trim)
      - not run yet (make trim)
      - 3.2 / 0.7
@@ -1038,7 +1033,7 @@ on them.
      - trim
 
 After trim the samples lie 2.1 to 4.9 ppm/C, against 2.8 to 60.3 ppm/C untrimmed. Their mean is
-1.0 ppm/C above the model's at tt and 0.4 ppm/C above it at the crossing, and their sigma is
+0.9 ppm/C above the model's at tt and 0.4 ppm/C above it at the crossing, and their sigma is
 0.8 and 0.7 ppm/C against the model's 0.4 and 0.6 ppm/C. The codes stay at least 45 steps from
 either end, so the range of section 10.2 leaves room for tilts well beyond those of the
 samples.
@@ -1051,31 +1046,27 @@ The VREF of four parts before and after the two-temperature trim is shown below,
 11 Sources of the figures
 =========================
 
-The clean-clone CI run of c3b8107 ran the CI job .ci/run in a fresh clone with an empty HOME on
-8 cores on 2026-12-25. It took 2234 s (about 37 minutes), which misses the project's aim of 25
-minutes. It ran every bench of signoff/amber_ref.toml at tt, slow, fast, the crossing and
-slow_hot, with 40 fixed-seed mismatch samples at tt for the spread, the trim search over 16
-samples at tt and 16 at the crossing for the untrimmed and the trimmed drift over mismatch, and
-the model bench with its mismatch runs and 2000 draws at every corner. The drift rows over
-mismatch had taken 40 samples at tt and 40 at the crossing on the drift bench in earlier runs,
-and no figure of those runs is quoted here. ngspice ran under KLU, except the noise bench and
-the model's noise deck, which need Sparse, and the runs of the trim and model benches in which
-KLU found no operating point, which were made again under Sparse (*Simulation time of the trim
-tree*, doc/failures). In that run the stability bench set a gmin of 1e-10 S, without which KLU
-found no operating point at slow_hot and code 0 (run of 0989a28). With it KLU found none at the
-crossing at the middle code and at tt and code 127, so those two of the bench's fifteen runs
-gave no figure. The stability bench has since been moved to Sparse (commit ea49af2), whose
-clean-clone run had not ended when this datasheet was written. Both arrays are extracted from the GDS of layout/draw_core.py there. res_array is
-simulated through the project's netlist of its extraction, which moves each rppd film's
-capacitance onto its unit's or tap's terminals and so counts the body capacitance twice,
-pessimistic for phase margin by about 6 degrees and neutral for every DC figure (*Floating rppd
-films in the extracted res_array*, doc/failures).
+The clean-clone CI run of a7b633b ran the CI job .ci/run in a fresh clone with an empty HOME on
+8 cores on 2026-12-26. It took 1430 s (23.8 minutes), within the project's aim of 25 minutes.
+It ran every bench of signoff/amber_ref.toml at tt, slow, fast, the crossing and slow_hot, with
+40 fixed-seed mismatch samples at tt for the spread, the trim search over 16 samples at tt and
+16 at the crossing for the untrimmed and the trimmed drift over mismatch, and the model bench
+with its mismatch runs and 2000 draws at every corner. ngspice ran under KLU with a 100 TOhm
+shunt from every node to ground, which moves VREF by under 1 uV, except the noise bench and the
+model's noise deck, which need Sparse. Where KLU still found no operating point, the trim
+search ran the part's sweeps again under Sparse, as it did in four of its 32 parts, and the
+model bench would run its deck again, which it needed nowhere in this run (*Operating points under KLU, and the time of the sign-off*, doc/failures). Both
+arrays are extracted from the GDS of layout/draw_core.py there. res_array is simulated through
+the project's netlist of its extraction, which moves each rppd film's capacitance onto its
+unit's or tap's terminals and so counts the body capacitance twice, pessimistic for phase
+margin by about 6 degrees and neutral for every DC figure (*Floating rppd films in the
+extracted res_array*, doc/failures).
 
-The run ended SIGNOFF FAIL for amber_ref, because the stability bench gave no figure in those
-two runs, so the five stability rows were judged in error. Every other row that gates the
-sign-off was met, and the five rows of the trim register stay open in signoff/pending, because
-the register is not built yet. Both array configurations, hbt_array and res_array, ended
-SIGNOFF PASS. Only SIGNOFF PASS signs a configuration off, so the macro is not signed off.
+The run ended SIGNOFF OPEN for amber_ref: every row that gates the sign-off was met, the three
+planted faults were caught, and the rows in signoff/pending stay open, among them the five rows
+of the trim register, which is not built yet. Both array configurations, hbt_array and
+res_array, ended SIGNOFF PASS. Only SIGNOFF PASS signs a configuration off, so the macro is not
+signed off.
 
 The curves were drawn from that run by doc/plot_curves.py and the layout images from the GDS by
 doc/plot_layout.py.

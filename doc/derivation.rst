@@ -212,7 +212,7 @@ The drift bench runs the whole circuit on transistors, with both arrays extracte
 drawn layout, the other blocks on their schematics and the trim code at the middle code 64. Its
 box drift over -40 to 125 C, at 3.0 and 3.6 V, is at most 4.2 ppm/C at tt, 15.0 ppm/C at slow
 and 13.9 ppm/C at fast, and VREF at 27 C is 0.4002 V at tt (drift and wake benches, extracted
-core, clean-clone CI run of c3b8107). These figures replace those of a sign-off run made before
+core, clean-clone CI run of a7b633b). These figures replace those of a sign-off run made before
 the circuit gained the trim path. The device figures of Section 4 under ideal bias laws are 9.4,
 18.7 and 30.8 ppm/C. In the circuit the slow and fast corners move the rppd resistors together
 with the HBT card, which shifts both bias currents, and the amplifiers add their offsets. The
@@ -284,7 +284,7 @@ and a worst sample of 59.0 ppm/C (sample 4), and 12 samples lie above 20 ppm/C (
 most 50 ppm/C) is therefore not met and stays a stretch row, and the sigma misses the aim of 8
 ppm/C. Both figures are listed as unmet in signoff/pending.
 
-In the clean-clone CI run of c3b8107 both arrays are extracted, the returns leave on ports of
+In the clean-clone CI run of a7b633b both arrays are extracted, the returns leave on ports of
 their own, the circuit carries the trim path at the middle code, and the netlist draws other
 areas for the same seeds again. Over the 16 samples at tt the untrimmed drift has a mean of
 16.5, a sigma of 11.6 and a worst sample of 44.0 ppm/C (sample 7), so every sample meets 50
@@ -319,7 +319,7 @@ The weight of QY's return includes the response of the PTAT loop. R5's foot move
 and so VBE2 by VT times the relative change of IT. The runs of section 10.2 were made outside CI
 before the circuit gained the trim path and before res_array was redrawn with its fine
 segment. The drawn resistances below are those that layout/draw_core.py prints for the present
-layout (clean-clone CI run of c3b8107).
+layout (clean-clone CI run of a7b633b).
 
 10.1 Drawn return resistance
 ----------------------------
@@ -538,7 +538,7 @@ code. The one-temperature procedure would need VREF at 27 C and trim_code = 64 o
 
 The model bench applies the two-temperature procedure at 27 and 125 C, with the constants of
 section 11.2, to its 2000 draws at every corner of the sign-off. The results are listed below
-(model, trim2 figures, clean-clone CI run of c3b8107).
+(model, trim2 figures, clean-clone CI run of a7b633b).
 
 =================  ======  ======  ======  ===========  =========
 Corner (model)     Mean    Sigma   Worst   Above 10     Codes
@@ -558,7 +558,7 @@ and the codes are listed below (rows trim_drift and trim_code_margin, same run).
 =================  ======  ======  ======  ===========  =========
 Corner (circuit)   Mean    Sigma   Worst   Above 10     Codes
 =================  ======  ======  ======  ===========  =========
-tt                 3.36    0.79    4.66    0            49 to 73
+tt                 3.28    0.77    4.67    0            49 to 73
 hbt_bcs_res_wcs    3.23    0.67    4.90    0            59 to 82
 =================  ======  ======  ======  ===========  =========
 

@@ -8,8 +8,8 @@ the DR rows below. A second reading added EN-1, a review of the first cut on tra
 the RV rows, of which RV-9 to RV-14 come from a review of the drawn core, and the model's own
 case is MD-1. Each row gives the failing case, its severity, the fix, and the test or run that
 now covers it. "None" in the fix column means that the case is shown by the named run but not
-mended. Figures are from the clean-clone CI run of c3b8107 (CI job .ci/run in a fresh clone
-with an empty HOME on 8 cores, 2026-12-25), with both arrays extracted and every other block on
+mended. Figures are from the clean-clone CI run of a7b633b (CI job .ci/run in a fresh clone
+with an empty HOME on 8 cores, 2026-12-26), with both arrays extracted and every other block on
 its schematic, or from the crossing runs and the runs outside CI that the rows name. In that run
 the rows of the specification are judged untrimmed, at the middle code.
 
@@ -89,7 +89,7 @@ The findings are listed in the following table.
      - Self-heating measured on its own device bench and carried by the model, which fits
        the thermal resistance of QY from self-heated copies in its device sweep.
      - dev_rppd bench and the model row at every corner. The model puts the heating at 62
-       to 98 mK and -0.10 to -0.12 mV at 27 C, and meets the transistors within 0.060 mV.
+       to 98 mK and -0.10 to -0.12 mV at 27 C, and meets the transistors within 0.059 mV.
    * - DR-10
      - minor
      - Gate noise of the PTAT mirror reaches VREF with a gain near 1, not 0.24.
@@ -241,7 +241,7 @@ The findings are listed in the following table.
      - VBE equation with the card's depletion charge over VER, fitted for each role around
        its own currents (QY, QZ, BJT2), with finite beta, self-heating and leakage. Offsets,
        mirror ratios and resistor ratios come from block sweeps at the same corner.
-     - model row at every corner: 0.041 to 0.060 mV on the extracted core. The RPTAT fault
+     - model row at every corner: 0.040 to 0.059 mV on the extracted core. The RPTAT fault
        (one unit short) moves it to 7.7 to 7.8 mV and is caught.
 
 2 Review of the trim plan
@@ -251,7 +251,7 @@ The plan for the trim of a2 was reviewed in the same way before it was built, an
 below are its findings. TR-1 and TR-5 concern the trim register and its level shifters, which
 are not built yet. Until they are, the code enters the macro as seven VDD-level pins, and every
 testbench drives the middle code through 10 kOhm a pin. Figures are from the clean-clone CI run
-of c3b8107, or from the runs that the rows name.
+of a7b633b, or from the runs that the rows name.
 
 .. list-table::
    :header-rows: 1
@@ -311,9 +311,7 @@ of c3b8107, or from the runs that the rows name.
      - Kept, because signoff's extracted key needs half of Magic's capacitance. It is
        pessimistic for phase margin and wake.
      - Rows pm_sum, pm_sum_trim and wake on the extracted res_array. The amp_sum loop keeps
-       49.1 deg at the middle code and 48.0 deg at code 0, both at fast, over the runs that
-       converged. In this run the stability testbench found no operating point at the
-       crossing and at tt with code 127, so the margin rows give no verdict.
+       49.1 deg at the middle code and 48.0 deg at code 0, both at fast.
    * - TR-7
      - minor
      - The first return estimate put every return through one via and left two of them out
@@ -335,4 +333,4 @@ of c3b8107, or from the runs that the rows name.
      - The trim path draws no static current: the tree's gates are driven by inverters, and
        no switch carries DC current.
      - Row supply_current (67.2 uA at tt) and row disabled_current at 125 C (at most
-       7.1 nA, at fast). The detector and the shifters come with the register.
+       7.2 nA, at fast). The detector and the shifters come with the register.

@@ -69,3 +69,10 @@ sign-off. The same operating point converged under KLU once the drift bench's no
 left out: they hold the enabled working point (E1 at 0.74 V, PG at VDD - 1.3 V), far from the
 powered-down one. The trim search therefore runs the check wakes in a deck of their own,
 without the nodesets, and part 16 then ran through under KLU at the first attempt in 92 s.
+
+The stability bench now also runs the amp_sum loop alone away from the middle code (bench
+stability_trim), three operating points a run in place of nine, which gave the same margin at
+fast and code 0 (48.019 degrees) in 15 s against 74 s. The clean-clone run of a7b633b, with
+all of the above, took 1430 s on 8 cores and 9,450 CPU seconds, and ended SIGNOFF OPEN with the
+three planted faults caught; four of the trim search's 32 parts ran their sweeps again under
+Sparse.

@@ -6,7 +6,7 @@ a2 = -0.6 set at the middle code by a ratio of rppd unit and tap counts. BJT1 (Q
 PTAT current and BJT2 at a constant current derived from VREF itself, so the logarithmic
 curvature of the two base-emitter voltages cancels. It runs from 3.0 to 3.6 V over -40 to
 125 C and wakes within 13.0 us of EN rising (wake bench, slow_hot corner, extracted core,
-clean-clone CI run of c3b8107). A one-time trim of a2 through a 7-bit code, computed from two
+clean-clone CI run of a7b633b). A one-time trim of a2 through a 7-bit code, computed from two
 readings at 27 C and 125 C, removes the tilt that mismatch leaves. The rows of the
 specification are judged untrimmed at the middle code.
 
@@ -55,8 +55,8 @@ The macro has the eleven pins listed below.
 
 ## 3 Results
 
-The figures below come from the clean-clone CI run of c3b8107 (CI job .ci/run in a fresh clone
-with an empty HOME on 8 cores, 2026-12-25, `signoff run` on each configuration), with the bench
+The figures below come from the clean-clone CI run of a7b633b (CI job .ci/run in a fresh clone
+with an empty HOME on 8 cores, 2026-12-26, `signoff run` on each configuration), with the bench
 named in each row. In signoff/amber_ref.toml both arrays are extracted from their drawn layout,
 which this README calls the extracted core, and every other block is on its schematic. Each
 figure is the worst over the corners and conditions that the row is judged at: tt (3.3 V,
@@ -79,20 +79,20 @@ project's own, judge other codes or the trimmed part.
 | Wake after 1 us EN low (own) | at most 20 us | 11.3 us | slow | extracted core, wake |
 | Wake after 10 us EN low (own) | at most 20 us | 12.9 us | slow_hot | extracted core, wake |
 | Lowest E1 after an EN edge (own) | at least -100 mV | -21.3 mV | fast | extracted core, wake |
-| Recovery after a 10 us supply ramp (own) | at most 20 us | 11.5 us | slow_hot | extracted core, supply |
-| Recovery after a dip to 1.0 V (own) | at most 20 us | 1.75 us | slow_hot | extracted core, supply |
+| Recovery after a 10 us supply ramp (own) | at most 20 us | 11.6 us | slow_hot | extracted core, supply |
+| Recovery after a dip to 1.0 V (own) | at most 20 us | 1.76 us | slow_hot | extracted core, supply |
 | Supply current | at most 70 uA | 67.2 uA | tt | extracted core, iq |
-| Disabled current at 125 C (stretch) | at most 100 nA | 7.1 nA | fast | extracted core, iq |
+| Disabled current at 125 C (stretch) | at most 100 nA | 7.2 nA | fast | extracted core, iq |
 | Noise at 1 kHz | at most 250 nV/rtHz | 186 nV/rtHz | slow, 125 C | extracted core, noise |
 | PSRR at 100 Hz | at least 50 dB | 80.2 dB | fast | extracted core, psrr |
 | VREF after EN rises, tt | 0.25 to 0.60 V | 0.4002 V | tt | extracted core, wake |
 | VREF after EN rises | 0.25 to 0.60 V | 0.3968 to 0.4031 V | every corner | extracted core, wake |
 | VREF after a 1 ms supply ramp | 0.25 to 0.60 V | 0.3968 to 0.4031 V | every corner | extracted core, startup |
-| Phase margin, PTAT loop | at least 45 deg | 64.6 deg, not judged | fast | extracted core, stability |
-| Phase margin, amp_vbe2 loop | at least 45 deg | 79.7 deg, not judged | slow | extracted core, stability |
-| Phase margin, amp_sum loop | at least 45 deg | 49.1 deg, not judged | fast | extracted core, stability |
-| Phase margin, gm_ref loop | at least 45 deg | 73.8 deg, not judged | slow | extracted core, stability |
-| Model against transistors | at most 0.5 mV | 0.060 mV | fast | model against the extracted core, model |
+| Phase margin, PTAT loop | at least 45 deg | 64.6 deg | fast | extracted core, stability |
+| Phase margin, amp_vbe2 loop | at least 45 deg | 79.7 deg | slow | extracted core, stability |
+| Phase margin, amp_sum loop | at least 45 deg | 49.1 deg | fast | extracted core, stability |
+| Phase margin, gm_ref loop | at least 45 deg | 73.8 deg | slow | extracted core, stability |
+| Model against transistors | at most 0.5 mV | 0.059 mV | fast | model against the extracted core, model |
 | BJT2 leakage share at 125 C (own) | at most 0.5% | 0.47% | every corner | device bench, dev_leak |
 | Drift after the two-temperature trim, every sample (own) | at most 10 ppm/C | 4.9 ppm/C | crossing, sample 2 of 16 (tt: 4.7) | extracted core, trim search |
 | Trim code, every sample (own) | 4 to 123 | 49 to 82 | tt and crossing, 32 samples | extracted core, trim search |
@@ -100,15 +100,9 @@ project's own, judge other codes or the trimmed part.
 | Code step as a change of slope (own) | at most 5 ppm/C | 4.3 ppm/C | tt | extracted core, trim_step |
 | Smallest VREF step between adjacent codes (own) | at least 0 mV | 0.266 mV | tt, 14 pairs at the code carries | extracted core, trim_step |
 | Slope range on either side of code 64 (own) | at least 100 ppm/C | 142.5 ppm/C | slow | extracted core, trim_range |
-| X against its tap from the tree's leakage at 125 C (own) | at most 100 uV | 2.0 uV | slow, codes 0, 64 and 127 | tree on its schematic, dev_tree |
-| Phase margin, amp_sum loop at codes 0 and 127 (own) | at least 45 deg | 48.0 deg, not judged | fast, code 0 | extracted core, stability |
+| X against its tap from the tree's leakage at 125 C (own) | at most 100 uV | 2.1 uV | slow, codes 0, 64 and 127 | tree on its schematic, dev_tree |
+| Phase margin, amp_sum loop at codes 0 and 127 (own) | at least 45 deg | 48.0 deg | fast, code 0 | extracted core, stability_trim |
 | Noise at 1 kHz at codes 0 and 127 (own) | at most 250 nV/rtHz | 209 nV/rtHz | slow, 125 C, code 127 | extracted core, noise |
-
-In this run the stability testbench found no operating point at the crossing (middle code)
-and at tt with code 127, so the five phase-margin rows give no verdict. Their figures above are
-the worst of the runs that converged, four corners at the middle code and nine of the ten runs
-at the end codes, read from the runs' own logs. The run of 0989a28 before it converged at the
-crossing and at tt with code 127, with margins that are not the worst.
 
 The datasheet, doc/datasheet.rst, gives every row with its corner, the model's figures beside
 the transistors' (error budget, 2000-draw yield at every corner, noise by source), the wake
@@ -262,24 +256,19 @@ res_array*, doc/failures).
 .ci/run is the CI job. It installs its system and Python packages, runs the tests with `make
 test`, draws the arrays and builds the extracted res_array with `make layout`, runs `signoff
 run` on each configuration in signoff/ (the two array configurations beside the main one),
-and prints signoff/pending. A SIGNOFF FAIL fails CI. Its clean-clone run of c3b8107 on
-2026-12-25 took 2234 s (37 minutes) on 8 cores with an empty HOME, which misses the project's
-own aim of 25 minutes and the specification's aim of 30 minutes. The trim tree's 254 switches
-and their inverters made every iteration several times as costly, and where KLU finds no
-operating point the trim search runs the part again under Sparse, which took up to 14 minutes
-for one part (*Simulation time of the trim tree*, doc/failures). Both array configurations
-ended SIGNOFF PASS. The main one ended SIGNOFF FAIL, because the stability testbench, then with
-its gmin of 1e-10 S, found no operating point at the crossing and at tt with code 127, although
-it converged at slow_hot and code 0. Every other figure equalled that of the run of 0989a28 to
-the digits quoted here. The runs of d0bf87e and 0989a28 before it took 2455 s and 2212 s and
-ended SIGNOFF FAIL as well, the first on the wake testbench at fast and the stability
-testbench at slow_hot and code 0, the second on the stability testbench alone. `make trim`,
-which runs the trim search on 40 samples at every corner, exists but has not been run yet, so
-doc/trim.rst does not exist yet.
-
-The stability testbench was then moved to Sparse (commit ea49af2). Its clean-clone CI run was
-started but had not ended when these documents were written, so no run of ea49af2 has shown
-CI green yet, and the figures above stay those of c3b8107.
+and prints signoff/pending. A SIGNOFF FAIL fails CI. Its clean-clone run of a7b633b on
+2026-12-26 took 1430 s (23.8 minutes) on 8 cores with an empty HOME, within the project's aim
+of 25 minutes and the specification's 30 minutes. amber_ref.toml ended SIGNOFF OPEN, with only
+the rows of signoff/pending open, the three planted faults were caught, and both array
+configurations ended SIGNOFF PASS. Earlier clean-clone runs with the trim took 2147 to 2455 s:
+those of d0bf87e, 0989a28 and c3b8107 ended SIGNOFF FAIL where KLU lost an operating point in
+the wake or stability testbench, and that of f42d14b left the disabled current unmeasured at
+slow and slow_hot, where the iq testbench stalled. The CPU time fell from about 16,500 to about
+9,500 CPU seconds: a node shunt keeps every run under KLU, the trim search runs its check wakes
+without the enabled nodesets, the stability testbench runs the amp_sum loop alone at the end
+codes, and the benches that read settled values let their steps grow once VREF is quiet
+(*Operating points under KLU, and the time of the sign-off*, doc/failures). `make trim` runs
+the trim search on 40 samples at every corner outside CI and writes doc/trim.rst.
 
 ## 6 Repository
 
