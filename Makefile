@@ -31,7 +31,7 @@ trim: layout
 	rm -rf build/trim
 	-$(SIGNOFF) sim $(CONFIG) trim --corner $(TRIM_CORNERS) --samples 40 --out build/trim
 	$(PYTHON) benches/trim_report.py build/trim doc/trim.rst \
-	    --command "$(SIGNOFF) sim $(CONFIG) trim --corner $(TRIM_CORNERS) --samples 40 --out build/trim"
+	    --command "$(SIGNOFF) sim $(CONFIG) trim --corner $(TRIM_CORNERS) --samples 40 --out build/trim   # at $$(git rev-parse --short HEAD)"
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -934,9 +934,11 @@ from -40 to 125 C at the computed code. The model's untrimmed drift is given in 
 trim search (trim bench) does the same on the extracted core for 16 mismatch samples at tt and
 16 at the crossing. It reads each sample's untrimmed drift sweep at 27 and 125 C, at 3.3 V,
 computes the code as model/trim.py does, and sweeps the sample again at that code. ``make
-trim`` runs the trim search over 40 samples at every corner outside CI and records it in
-doc/trim.rst. It has not been run yet, so the table has no transistor figures at slow, fast and
-slow_hot.
+trim`` ran the same search over 40 samples at every corner outside CI, at a7b633b, and
+recorded it in doc/trim.rst; its rows are the last three of the table. All 200 parts end
+within 5.8 ppm/C, with codes 44 to 82, and 23 of them ran their sweeps or wakes again as
+the trim search's fallbacks provide. slow and slow_hot differ only in the corner's
+temperature, which the search sweeps, so they give the same parts.
 
 .. list-table::
    :header-rows: 1
@@ -984,24 +986,42 @@ slow_hot.
      - 35 to 88
      - 51 to 88
      - 25 to 80
-   * - Extracted core, 27 and 125 C: mean / sigma (ppm/C)
+   * - Extracted core, CI, 16 samples: mean / sigma (ppm/C)
      - 3.3 / 0.8
-     - not run yet (make trim)
-     - not run yet (make trim)
+     - not in CI
+     - not in CI
      - 3.2 / 0.7
-     - not run yet (make trim)
-   * - Extracted core, 27 and 125 C: worst (ppm/C), samples above 10 ppm/C
+     - not in CI
+   * - Extracted core, CI, 16 samples: worst (ppm/C), samples above 10 ppm/C
      - 4.7, 0 of 16
-     - not run yet (make trim)
-     - not run yet (make trim)
+     - not in CI
+     - not in CI
      - 4.9, 0 of 16
-     - not run yet (make trim)
-   * - Extracted core, 27 and 125 C: codes
+     - not in CI
+   * - Extracted core, CI, 16 samples: codes
      - 49 to 73
-     - not run yet (make trim)
-     - not run yet (make trim)
+     - not in CI
+     - not in CI
      - 59 to 82
-     - not run yet (make trim)
+     - not in CI
+   * - Extracted core, make trim, 40 samples: mean / sigma (ppm/C)
+     - 3.1 / 0.7
+     - 2.8 / 0.7
+     - 3.0 / 0.7
+     - 3.3 / 0.8
+     - 2.8 / 0.7
+   * - Extracted core, make trim, 40 samples: worst (ppm/C), samples above 10 ppm/C
+     - 4.7, 0 of 40
+     - 5.0, 0 of 40
+     - 4.6, 0 of 40
+     - 5.8, 0 of 40
+     - 5.0, 0 of 40
+   * - Extracted core, make trim, 40 samples: codes
+     - 49 to 73
+     - 44 to 68
+     - 53 to 77
+     - 59 to 82
+     - 44 to 68
 
 The rows of the trimmed part are given below, from the same 32 samples (trim bench, extracted
 core). They judge the part after the procedure of section 10.3, and no row of section 3 depends

@@ -564,4 +564,5 @@ hbt_bcs_res_wcs    3.23    0.67    4.90    0            59 to 82
 
 The same samples untrimmed give a worst of 44.0 ppm/C at tt and 60.3 ppm/C at the crossing
 (section 9). The figures are in ppm/C, and the codes are the lowest and highest over the parts.
-make trim runs 40 samples at every corner outside CI and has not been run yet.
+make trim ran 40 samples at every corner outside CI, at a7b633b: every one of the 200 parts
+ends within 5.8 ppm/C (worst at the crossing), with codes 44 to 82 (doc/trim.rst).

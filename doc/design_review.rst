@@ -281,7 +281,8 @@ of a7b633b, or from the runs that the rows name.
        make trim runs 40 samples at every corner outside CI.
      - Rows trim_drift and trim_code_margin (every one of the 32 samples within 4.9 ppm/C
        after trim, codes 49 to 82), the model bench's trim figures and CI's wall time.
-       make trim has not been run yet, so doc/trim.rst does not exist.
+       make trim at a7b633b (doc/trim.rst): all 200 parts at the five corners within 5.8
+       ppm/C after trim, codes 44 to 82.
    * - TR-3
      - minor
      - The knob's slope over value is steeper than the errors', so a code that restores VREF
