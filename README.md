@@ -260,10 +260,10 @@ and prints signoff/pending. A SIGNOFF FAIL fails CI. Its clean-clone run of a7b6
 2026-12-26 took 1430 s (23.8 minutes) on 8 cores with an empty HOME, within the project's aim
 of 25 minutes and the specification's 30 minutes. amber_ref.toml ended SIGNOFF OPEN, with only
 the rows of signoff/pending open, the three planted faults were caught, and both array
-configurations ended SIGNOFF PASS. Earlier clean-clone runs with the trim took 2147 to 2455 s:
-those of d0bf87e, 0989a28 and c3b8107 ended SIGNOFF FAIL where KLU lost an operating point in
-the wake or stability testbench, and that of f42d14b left the disabled current unmeasured at
-slow and slow_hot, where the iq testbench stalled. The CPU time fell from about 16,500 to about
+configurations ended SIGNOFF PASS. Earlier clean-clone runs with the trim took 2147 to 2455 s,
+and those of d0bf87e, 0989a28 and c3b8107 among them ended SIGNOFF FAIL where KLU lost an
+operating point in the wake or stability testbench. The run of f42d14b took 1541 s and left
+the disabled current unmeasured at slow and slow_hot, where the iq testbench stalled. The CPU time fell from about 16,500 to about
 9,500 CPU seconds: a node shunt keeps every run under KLU, the trim search runs its check wakes
 without the enabled nodesets, the stability testbench runs the amp_sum loop alone at the end
 codes, and the benches that read settled values let their steps grow once VREF is quiet
