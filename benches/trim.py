@@ -72,6 +72,13 @@ def run_first_that_runs(folder, name, attempts):
             print(f"trim.py: {name} failed {how}, run again: {error}", file=sys.stderr)
 
 
+def under_sparse(name, deck):
+    """The deck with Sparse selected ahead of its single .control line."""
+    if deck.count("\n.control\n") != 1:
+        raise BenchError(f"{name}: the deck has no single .control line to put Sparse before")
+    return deck.replace("\n.control\n", "\n.option sparse\n.control\n")
+
+
 def sweep(folder, name, code, includes, wakes=False):
     """VREF from -40 to 125 C at code, in a folder of its own, with the check wakes if asked.
 
@@ -85,25 +92,17 @@ def sweep(folder, name, code, includes, wakes=False):
     """
     sweep_folder = os.path.join(folder, name)
     os.makedirs(sweep_folder, exist_ok=True)
-    decks = {"sweeps": sweep_deck(code, includes, "sweeps")}
+    sweeps = sweep_deck(code, includes, "sweeps")
+    run_first_that_runs(sweep_folder, name, [("under KLU", sweeps), ("under Sparse", under_sparse(name, sweeps))])
     if wakes:
-        decks["wakes"] = sweep_deck(code, includes, "wakes")
-    for part, deck in decks.items():
-        if deck.count("\n.control\n") != 1:
-            raise BenchError(f"{name}: the {part} deck has no single .control line to put Sparse before")
-    sweeps = decks["sweeps"]
-    run_first_that_runs(sweep_folder, name, [
-        ("under KLU", sweeps),
-        ("under Sparse", sweeps.replace("\n.control\n", "\n.option sparse\n.control\n"))])
-    if wakes:
-        deck = decks["wakes"]
+        deck = sweep_deck(code, includes, "wakes")
         if deck.count(f"\n{WAKE_TRAN}\n") != 3:
             raise BenchError(f"{name}: the deck has not three wakes of '{WAKE_TRAN}' to give shorter steps")
         short = deck.replace(WAKE_TRAN, WAKE_TRAN_SHORT)
         run_first_that_runs(sweep_folder, f"{name}_wakes", [
             ("under KLU with steps of up to 250 ns", deck),
             ("under KLU with 20 ns steps", short),
-            ("under Sparse with 20 ns steps", short.replace("\n.control\n", "\n.option sparse\n.control\n"))])
+            ("under Sparse with 20 ns steps", under_sparse(f"{name}_wakes", short))])
     tables = [read_table(os.path.join(sweep_folder, table), TEMP_SCALES, columns=("v(vref)",))
               for table in SWEEPS]
     temperature, vref = join_sweeps([(table.scale, table.real("v(vref)")) for table in tables])
