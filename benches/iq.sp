@@ -47,7 +47,7 @@ set num_threads=1
 
 set wr_singlescale
 set wr_vecnames
-save v(en) i(vdd)
+save v(en) i(vdd) i(vdds)
 * Steps of at most 200 ns under gear; the currents are read in the quiet end
 * of each EN interval. Trapezoidal steps of that size stalled in an npn13G2 on
 * the EN edge at slow and 125 C. Against 20 ns trapezoidal steps, IDD was the
@@ -60,6 +60,6 @@ option method=gear
 option xtrtol=7
 tran 20n 85u 0 200n
 
-wrdata iq.txt i(vdd) v(en)
+wrdata iq.txt i(vdd) i(vdds) v(en)
 .endc
 .end

@@ -711,8 +711,14 @@ def figures_drift(folder, options):
 
 def figures_iq(folder, options):
     table = read_table(os.path.join(folder, "iq.txt"), ("time",))
-    on, off = supply_current(table.scale, table.real("i(vdd)"), table.real("v(en)"))
-    return [("idd_ua", on * 1e6), ("idd_off_na", off * 1e9)]
+    enable = table.real("v(en)")
+    analog, digital = table.real("i(vdd)"), table.real("i(vdds)")
+
+    # the macro's current is what both supply pins draw
+    on, off = supply_current(table.scale, analog + digital, enable)
+    on_vddd, off_vddd = supply_current(table.scale, digital, enable)
+    return [("idd_ua", on * 1e6), ("idd_off_na", off * 1e9),
+            ("idd_vddd_ua", on_vddd * 1e6), ("idd_off_vddd_na", off_vddd * 1e9)]
 
 
 def figures_noise(folder, options):
@@ -832,7 +838,7 @@ def parse(arguments):
     supply.set_defaults(measure=figures_supply)
     drift = kinds.add_parser("drift", help="box drift and its checks (drift_*.txt, wake_*.txt)")
     drift.set_defaults(measure=figures_drift)
-    kinds.add_parser("iq", help="supply current (iq.txt)").set_defaults(measure=figures_iq)
+    kinds.add_parser("iq", help="supply current of VDD and VDDD (iq.txt)").set_defaults(measure=figures_iq)
     kinds.add_parser("noise", help="noise at 1 kHz (op.txt, noise.txt)").set_defaults(measure=figures_noise)
     kinds.add_parser("psrr", help="PSRR (op.txt, psrr.txt)").set_defaults(measure=figures_psrr)
     kinds.add_parser("trim_step", help="VREF steps of the trim code and their slope range "

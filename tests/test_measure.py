@@ -522,15 +522,49 @@ def iq_record(stop=400 * US, enable_knots=None):
     return time, piecewise(current, time), piecewise(enable_knots, time)
 
 
+def vddd_current(time):
+    """VDDD source current over iq_record's grid.
+
+    The last quarters of the last high and low intervals hold ramps whose
+    averages are 300 nA and 80 nA.
+    """
+    knots = [(0.0, -1e-6), (10 * US, -400e-9), (100 * US, -400e-9),
+             (100.01 * US, -150e-9), (200 * US, -150e-9),
+             (200.01 * US, -1e-6), (275 * US, -250e-9), (300 * US, -350e-9),
+             (300.01 * US, -200e-9), (375 * US, -60e-9), (400 * US, -100e-9)]
+    return piecewise(knots, time)
+
+
+def iq_table(path, time, current, enable, digital=None):
+    digital = vddd_current(time) if digital is None else digital
+    write_wrdata(path, "time", time, [("i(vdd)", current), ("i(vdds)", digital), ("v(en)", enable)])
+
+
 def test_iq_last_quarters(tmp_path):
     time, current, enable = iq_record()
     on, off = measure.supply_current(time, current, enable)
     assert on == pytest.approx(50e-6, rel=1e-9)
     assert off == pytest.approx(20e-9, rel=1e-6)
 
-    write_wrdata(tmp_path / "iq.txt", "time", time, [("i(vdd)", current), ("v(en)", enable)])
+    iq_table(tmp_path / "iq.txt", time, current, enable)
     found = figures(run(tmp_path, "iq"))
-    assert found == pytest.approx({"idd_ua": 50.0, "idd_off_na": 20.0}, rel=1e-6)
+    assert found == pytest.approx({"idd_ua": 50.3, "idd_off_na": 100.0,
+                                   "idd_vddd_ua": 0.3, "idd_off_vddd_na": 80.0}, rel=1e-6)
+
+
+def test_iq_counts_vddd(tmp_path):
+    """The VDDD pin's current is added to VDD's, not taken in its place."""
+    time, current, enable = iq_record()
+    iq_table(tmp_path / "iq.txt", time, current, enable, digital=2 * vddd_current(time))
+    found = figures(run(tmp_path, "iq"))
+    assert found["idd_off_na"] == pytest.approx(180.0, rel=1e-6)
+    assert found["idd_off_vddd_na"] == pytest.approx(160.0, rel=1e-6)
+
+
+def test_iq_without_vddd_fails(tmp_path):
+    time, current, enable = iq_record()
+    write_wrdata(tmp_path / "iq.txt", "time", time, [("i(vdd)", current), ("v(en)", enable)])
+    assert_fails(run(tmp_path, "iq"))
 
 
 def test_iq_reversed_source_fails(tmp_path):
@@ -538,7 +572,9 @@ def test_iq_reversed_source_fails(tmp_path):
     with pytest.raises(MeasureError, match="enabled current"):
         measure.supply_current(time, -current, enable)
 
-    write_wrdata(tmp_path / "iq.txt", "time", time, [("i(vdd)", -current), ("v(en)", enable)])
+    iq_table(tmp_path / "iq.txt", time, -current, enable)
+    assert_fails(run(tmp_path, "iq"))
+    iq_table(tmp_path / "iq.txt", time, current, enable, digital=-vddd_current(time))
     assert_fails(run(tmp_path, "iq"))
 
 
@@ -547,10 +583,13 @@ def test_iq_reversed_source_fails(tmp_path):
 def test_iq_disabled_sign(tmp_path, disabled, passes):
     time, current, enable = iq_record()
     current[time >= 300.01 * US] = -disabled
-    write_wrdata(tmp_path / "iq.txt", "time", time, [("i(vdd)", current), ("v(en)", enable)])
+    digital = vddd_current(time)
+    digital[time >= 300.01 * US] = 0.0
+    iq_table(tmp_path / "iq.txt", time, current, enable, digital=digital)
     result = run(tmp_path, "iq")
     if passes:
-        assert figures(result) == pytest.approx({"idd_ua": 50.0, "idd_off_na": disabled * 1e9}, rel=1e-6)
+        found = figures(result)
+        assert found["idd_off_na"] == pytest.approx(disabled * 1e9, rel=1e-6)
     else:
         assert_fails(result)
         assert "disabled current" in result.stderr
@@ -854,7 +893,7 @@ GOOD = {
                         + [f"v(xdut.code{bit})" for bit in range(7)] + ["v(vdd)"]]),
     "supply": ("time", [("v(vdd)", False), ("v(vref)", False)]),
     "drift":  ("temp-sweep", [("v(vref)", False)]),
-    "iq":     ("time", [("i(vdd)", False), ("v(en)", False)]),
+    "iq":     ("time", [("i(vdd)", False), ("i(vdds)", False), ("v(en)", False)]),
     "noise":  ("frequency", [("onoise_spectrum", False)]),
     "psrr":   ("frequency", [("v(vref)", True)]),
 }
@@ -873,7 +912,7 @@ def good_table(kind):
         return temperature, [FINAL + 1e-6 * temperature]
     if kind == "iq":
         time, current, enable = iq_record()
-        return time, [current, enable]
+        return time, [current, vddd_current(time), enable]
     frequency = np.logspace(0, 6, 61)
     if kind == "noise":
         return frequency, [1e-7 / np.sqrt(frequency)]
