@@ -48,17 +48,19 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(en) i(vdd) i(vdds)
-* Steps of at most 200 ns under gear; the currents are read in the quiet end
-* of each EN interval. Trapezoidal steps of that size stalled in an npn13G2 on
+* Steps of at most 100 ns under gear; the currents are read in the quiet end
+* of each EN interval. Trapezoidal steps of 200 ns stalled in an npn13G2 on
 * the EN edge at slow and 125 C. Against 20 ns trapezoidal steps, IDD was the
 * same within 1 nA and the disabled IDD up to 1.2% higher (slow, 125 C).
+* Steps of 200 ns under gear stalled on the VDDD ramp at -40 C, where the
+* power-on reset's load chain turns on.
 option method=gear
 
 * ngspice cuts the truncation tolerance to 1 for a deck with XSPICE devices,
 * which made every analog step of the register's testbenches about twice as
 * short. The register's edges set breakpoints of their own.
 option xtrtol=7
-tran 20n 85u 0 200n
+tran 20n 85u 0 100n
 
 wrdata iq.txt i(vdd) i(vdds) v(en)
 .endc

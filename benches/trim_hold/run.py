@@ -71,7 +71,7 @@ def cases():
     """Bench, case name and corner header of every run."""
     out = []
     for corner in CORNERS:
-        for bench in ["write_hold", "vdd_dip", "por", "level_down"]:
+        for bench in ["write_hold", "vdd_dip", "por", "por_dip", "level_down"]:
             out.append((bench, corner, header(corner)))
         for code in CODES:
             out.append(("leakage", f"{corner}_code{code}", header(corner, code=code)))
@@ -82,6 +82,7 @@ def cases():
     for corner in CROSSINGS:
         out.append(("write_hold", corner, header(corner)))
         out.append(("por", corner, header(corner)))
+        out.append(("por_dip", corner, header(corner)))
     for corner in WRITE_MISMATCH:
         for seed in SEEDS:
             out.append(("write_hold", f"{corner}_seed{seed}", header(corner, seed)))
@@ -137,6 +138,8 @@ TABLES = {
     "leakage":    ["vdd_en_low_na", "vdd_en_high_na", "en_pin_na", "vddd_na"],
     "por":        ["trip_rise_v", "trip_fall_v", "hysteresis_mv", "vddd_108_na", "vddd_132_na",
                    "pulse_10ns_ns", "porn_return_500mv", "trip_return_v", "porn_max_500mv"],
+    "por_dip":    ["dip_300mv_1us", "dip_300mv_2us", "dip_400mv_1us", "dip_450mv_1us", "dip_300mv_3us",
+                   "asserted_ok"],
     "level_down": ["en_d_high_v", "en_d_low_mv", "delay_rise_ns", "delay_fall_ns", "en_pin_pa"],
     "late_vddd":  ["late_hold_ok", "late_write_ok", "late_excursion_mv"],
 }
