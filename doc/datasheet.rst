@@ -6,7 +6,7 @@ amber-ref is a power-gated voltage reference of 0.400 V on IHP SG13G2. It forms 
 a2·VBE2 with a2 = -0.6 at the middle trim code, set by ratios of rppd resistors. QY (BJT1) runs
 at a PTAT current and BJT2 at a constant current taken from VREF itself, so the curvature of
 the two base-emitter voltages cancels. It runs from 3.0 to 3.6 V over -40 to 125 C, and EN
-powers it down to a few nanoamperes and wakes it within 13.6 us. The rows of the specification
+powers it down to at most 71.9 nA at 125 C, VDD and VDDD together, and wakes it within 13.6 us. The rows of the specification
 are judged untrimmed, at the middle code. A one-time trim of a2, set from two readings at 27
 and 125 C, removes the tilt that process and mismatch leave (section 10).
 
@@ -152,15 +152,15 @@ register is not built yet, and they stand open in signoff/pending.
      - slow_hot
      - extracted core
      - wake
-   * - Supply current
+   * - Supply current, VDD and VDDD
      - at most 70 uA
      - 67.2 uA
      - tt
      - extracted core
      - iq
-   * - Disabled current at 125 C (stretch)
+   * - Disabled current at 125 C, VDD and VDDD (stretch)
      - at most 100 nA
-     - 11.9 nA
+     - 71.9 nA, met
      - fast, 125 C
      - extracted core
      - iq
@@ -282,6 +282,10 @@ register is not built yet, and they stand open in signoff/pending.
 At the crossing the four loops have 72.9, 84.5, 68.0 and 76.5 degrees (PTAT, amp_vbe2, amp_sum
 and gm_ref), none of them the worst.
 
+The two supply-current rows count VDD and VDDD together. Their figures come from ``signoff
+sim`` of the iq testbench at 4e2a665 at the five corners, after the VDDD power-on reset was
+changed (section 11.3), and every other figure of the table from the run of 7af163b.
+
 The drift rows over mismatch take the untrimmed run of the trim search, which is the drift
 testbench with its check wakes at the middle code, over 16 samples at tt and 16 at the
 crossing. Every drift sweep, at each corner and in each of the 32 samples, meets its settled
@@ -397,7 +401,7 @@ at 125 C.
 The supply current across temperature is given below, from the operating points of the noise
 and PSRR benches and the transients of the iq bench, extracted core. It follows the PTAT
 currents, so it rises by about 70% from -40 to 125 C. The supply-current row judges tt at 27 C
-only.
+only. The VDDD pin adds at most 0.08 uA to these figures (iq bench at 4e2a665, every corner).
 
 .. list-table::
    :header-rows: 1
@@ -428,9 +432,11 @@ only.
 =====================
 
 EN low turns every bias line off, pulls VBG, VREF, B2, C2, E1 and BZ to VSS and holds the
-start-up off. The supply current at 125 C then falls to 1.6 to 11.9 nA, the highest at fast
-(iq bench), of which the hold latches of the trim code leak about 5 nA. Because E1 and BZ are discharged, a short EN-low pulse leaves no charge that could hide
-the zero-current state from the start-up. The wake after 1 us and after 10 us of EN low is
+start-up off. The current of VDD and VDDD together at 125 C then falls to 21.4 to 71.9 nA, the
+highest at fast (iq bench, ``signoff sim`` at 4e2a665), which meets the stretch row of 100 nA.
+The VDDD power-on reset draws 19.8 to 60.0 nA of it whatever EN does, and the hold latches of
+the trim code leak about 5 nA from VDD. Because E1 and BZ are discharged, a short EN-low pulse
+leaves no charge that could hide the zero-current state from the start-up. The wake after 1 us and after 10 us of EN low is
 about as long as the first wake (section 3).
 
 The wake runs in three stages, timed below at slow and at slow_hot, where the wake is longest.
@@ -1219,14 +1225,16 @@ EN_D low, and captured and read back with EN_D high.
 At VDD's power-up the hold latches take the middle code whatever VDDD does, because each latch
 powers up in a set state (bit 6) or a clear one (bits 0 to 5) from two capacitors and a pair of
 off devices, with no bias current. While VDDD is absent the latches hold, so the macro runs at
-the code it holds. When VDDD comes up, the detector releases PORN at 0.56 to 0.96 V (rising) and
-asserts it again below 0.48 to 0.89 V (falling), over the corners and temperatures of the hold
+the code it holds. When VDDD comes up, the detector releases PORN at 0.58 to 0.97 V (rising) and
+asserts it again below 0.37 to 0.84 V (falling), over the corners and temperatures of the hold
 latch's runs (schematic, benches/trim_hold), and the shadow register starts at 64. So after
 VDDD was lost, the code in effect stays until the next EN low, at which the latches take 64
 unless the host has written the code again, as a digital side does when it loads its trims at
-boot. The detector draws 91 to 331 nA from VDDD. The VDD side draws leakage only: 4.7 nA at ff
-and 125 C for the seven latches and the level-down at the middle code, 9.2 nA at code 63, whose
-latches all hold the state opposite their preset.
+boot. The detector senses with a short load while PORN is low and with one six times longer
+once released, so it draws 20 to 46 nA from VDDD at 1.08 V and 34 to 74 nA at 1.32 V (por
+bench), and 19.8 to 60.0 nA in the macro at 125 C (iq bench). The VDD side draws leakage only:
+4.7 nA at ff and 125 C for the seven latches and the level-down at the middle code, 9.2 nA at
+code 63, whose latches all hold the state opposite their preset.
 
 The macro's own benches check these rules at every corner, with the register's RTL in ngspice
 through d_cosim (Icarus) and its outputs bridged with 0.1 ns edges and 2 kOhm.
@@ -1337,7 +1345,9 @@ bjt2_leakage, which stands open in signoff/pending with the stretch rows, the fo
 faults were caught, and both array configurations, hbt_array and res_array, ended SIGNOFF PASS.
 Only SIGNOFF PASS signs a configuration off, so the macro is not signed off. Figures that a row
 names with another run, such as the crossings (doc/crossings.rst) and the long trim search
-(doc/trim.rst), come from that run.
+(doc/trim.rst), come from that run. The supply-current figures, VDD and VDDD together, come
+from ``signoff sim`` of the iq testbench at 4e2a665, and the power-on reset's own figures from
+``make trim_hold`` (benches/trim_hold/RESULTS.rst).
 
 The curves were drawn from that run by doc/plot_curves.py and the layout images from the GDS by
 doc/plot_layout.py and flow/plot_layout.py, the timing diagram from the register's testbench by

@@ -272,7 +272,7 @@ clean-clone CI run of a7b633b, or from the runs that the rows name.
        a pair of off devices on each latch set bit 6 and clear the rest, with no bias current.
        They are written only while EN is low, and a latch whose VDDD is absent holds. The
        shadow register's own power-on reset comes from a level detector on VDDD
-       (cells/por_vddd.sp, release at 0.56 to 0.96 V).
+       (cells/por_vddd.sp, release at 0.58 to 0.97 V).
      - Row powerup_middle at every corner (VDD ramp of 10 us with EN high, VDDD at 0 V and
        10 us late, against a core at the middle code), the startup bench with VDDD at 0 V,
        and the hold latch's own runs over 10 ms and 100 ms ramps and mismatch
@@ -340,9 +340,12 @@ clean-clone CI run of a7b633b, or from the runs that the rows name.
      - minor
      - Only 2.8 uA of the 70 uA supply row is left at tt for the register side.
      - The trim path draws no static current: the tree's gates are driven by inverters, and
-       no switch carries DC current.
-     - Row supply_current at tt and row disabled_current at 125 C, with the hold latches,
-       level-down and the register in the macro (iq bench). The latches draw leakage only.
+       no switch carries DC current. The VDDD power-on reset lengthens its load and stack once
+       released.
+     - Rows supply_current at tt and disabled_current at 125 C with the register side in the
+       macro, the iq bench counting VDD and VDDD: 67.2 uA, and 21.4 to 71.9 nA, the stretch
+       row met (``signoff sim`` at 4e2a665). The latches draw leakage only, the VDDD reset
+       19.8 to 60.0 nA.
 
 3 Review of the every-part and trim landings
 ============================================
@@ -433,3 +436,8 @@ clean-clone CI run of 36bc76f (CI job .ci/run in a fresh clone with an empty HOM
      - .ci/run's printed times: 8358 CPU s for the sign-off in the run of 36bc76f, and 11,040 s
        in the run of 7af163b with the trim register's testbenches, which miss the aim. The
        README gives the spans of the runs and the failed attempt (*The sign-off's CPU time*).
+   * - TR-11
+     - minor
+     - The disabled current counted VDD alone. The VDDD reset drew 332 nA, 344 nA in all at fast.
+     - Two-state reset (*Static current of the VDDD reset*).
+     - iq counts both pins: 71.9 nA at fast.

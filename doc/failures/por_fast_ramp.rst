@@ -12,7 +12,7 @@ power up without a reset.
 READY, the output of the sense stage, now charges through two long PMOS into a 38 fF cap_cmim
 and discharges at once through a short NMOS when the sense node rises. On a fast ramp the
 loads lift the sense node before READY has charged, so the reset holds. A 10 ns ramp to 1.2 V
-now keeps PORN low for 49 to 120 ns after VDDD is up, and a step to 0.5 V keeps it low. A PMOS
+then kept PORN low for 49 to 120 ns after VDDD was up, and a step to 0.5 V kept it low. A PMOS
 gated by VDDD bleeds READY after a drop of VDDD, so a quick return starts in reset.
 
 The runs were ramps of 10 ns, 100 ns and 1 us on the cell alone at the seven corners of the

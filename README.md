@@ -98,8 +98,8 @@ project's own, judge other codes or the trimmed part.
 | Lowest E1 after an EN edge (own) | at least -100 mV | -20.8 mV | fast | extracted core, wake |
 | Recovery after a 10 us supply ramp (own) | at most 20 us | 12.3 us | slow_hot | extracted core, supply |
 | Recovery after a dip to 1.0 V (own) | at most 20 us | 1.93 us | slow_hot | extracted core, supply |
-| Supply current | at most 70 uA | 67.2 uA | tt | extracted core, iq |
-| Disabled current at 125 C (stretch) | at most 100 nA | 11.9 nA | fast | extracted core, iq |
+| Supply current, VDD and VDDD | at most 70 uA | 67.2 uA | tt | extracted core, iq at 4e2a665 |
+| Disabled current at 125 C, VDD and VDDD (stretch) | at most 100 nA | 71.9 nA, met | fast | extracted core, iq at 4e2a665 |
 | Noise at 1 kHz | at most 250 nV/rtHz | 186 nV/rtHz | slow, 125 C | extracted core, noise |
 | PSRR at 100 Hz | at least 50 dB | 80.2 dB | fast | extracted core, psrr |
 | VREF after EN rises, tt, code 44 | 0.25 to 0.60 V | 0.3939 V | tt | extracted core, wake |
@@ -134,6 +134,12 @@ project's own, judge other codes or the trimmed part.
 | Phase margin, amp_sum loop at codes 0 and 127 (own) | at least 45 deg | 64.1 deg | slow, code 0 | extracted core, stability_trim |
 | Phase margin, amp_sum loop at codes 0 and 127, fast MOS and -40 C (own) | at least 45 deg | 60.3 deg | fast, -40 C, code 0 | extracted core, stability_trim |
 | Noise at 1 kHz at codes 0 and 127 (own) | at most 250 nV/rtHz | 209 nV/rtHz | slow, 125 C, code 127 | extracted core, noise |
+
+The two supply-current rows count the current of VDD and VDDD together. They come from `signoff
+sim` of the iq testbench at 4e2a665, at the five corners, after the VDDD power-on reset was
+changed to draw less current once released. Of the disabled current at 125 C, 21.4 to 71.9 nA,
+that reset draws 19.8 to 60.0 nA from VDDD whatever EN does (*Static current of the VDDD
+reset*, doc/failures).
 
 The datasheet, doc/datasheet.rst, gives every row with its corner, the model's figures beside
 the transistors' (error budget, 2000-draw yield at every corner, noise by source), the wake
