@@ -114,9 +114,8 @@ Every row of the specification and the project's own rows of the untrimmed part 
 with the limit, the worst figure over the corners and conditions at which the row is judged,
 and where that worst figure occurred. Every one of them is judged untrimmed, at the middle
 code. The rows marked *own* are the project's, and *stretch* rows gate nothing. The rows of the
-trim are given in section 10. The five rows of the trim register (its self-checking bench, its
-reset test and the slack and violations of its routed flow) were not measured, because the
-register is not built yet, and they stand open in signoff/pending.
+trim are given in section 10, and the five rows of the trim register (its self-checking bench,
+its reset test and the slack and violations of its routed flow) in section 11.4.
 
 .. list-table::
    :header-rows: 1
@@ -1225,16 +1224,19 @@ EN_D low, and captured and read back with EN_D high.
 At VDD's power-up the hold latches take the middle code whatever VDDD does, because each latch
 powers up in a set state (bit 6) or a clear one (bits 0 to 5) from two capacitors and a pair of
 off devices, with no bias current. While VDDD is absent the latches hold, so the macro runs at
-the code it holds. When VDDD comes up, the detector releases PORN at 0.58 to 0.97 V (rising) and
-asserts it again below 0.37 to 0.84 V (falling), over the corners and temperatures of the hold
-latch's runs (schematic, benches/trim_hold), and the shadow register starts at 64. So after
-VDDD was lost, the code in effect stays until the next EN low, at which the latches take 64
-unless the host has written the code again, as a digital side does when it loads its trims at
-boot. The detector senses with a short load while PORN is low and with one six times longer
-once released, so it draws 20 to 46 nA from VDDD at 1.08 V and 34 to 74 nA at 1.32 V (por
-bench), and 19.8 to 60.0 nA in the macro at 125 C (iq bench). The VDD side draws leakage only:
-4.7 nA at ff and 125 C for the seven latches and the level-down at the middle code, 9.2 nA at
-code 63, whose latches all hold the state opposite their preset.
+the code it holds. When VDDD comes up, the detector releases PORN at 0.58 to 0.97 V (rising),
+over the corners and temperatures of the hold latch's runs (schematic, benches/trim_hold), and
+the shadow register starts at 64. The falling threshold, 0.37 to 0.84 V over the same runs,
+holds on a slow fall. Dips of VDDD to 0.3 to 0.45 V for 1 to 3 us asserted PORN at every one of
+those corners, but the register's flip-flops were not simulated through them, and a reset
+asserted while VDDD is that low need not leave them cleared. After any dip of VDDD below 1.08 V,
+the host must therefore write the code again before EN next falls, as a digital side does when
+it loads its trims at boot. Until then the code in effect stays, and at the next EN low the
+latches take whatever the register holds. The detector senses with a short load while PORN is
+low and with one six times longer once released, so it draws 20 to 46 nA from VDDD at 1.08 V and
+34 to 74 nA at 1.32 V (por bench), and 19.8 to 60.0 nA in the macro at 125 C (iq bench). The VDD
+side draws leakage only: 4.7 nA at ff and 125 C for the seven latches and the level-down at the
+middle code, 9.2 nA at code 63, whose latches all hold the state opposite their preset.
 
 The macro's own benches check these rules at every corner, with the register's RTL in ngspice
 through d_cosim (Icarus) and its outputs bridged with 0.1 ns edges and 2 kOhm.
