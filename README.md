@@ -336,6 +336,16 @@ planted faults were caught, and both array configurations ended SIGNOFF PASS. Tw
 clean-clone runs of this work failed: b0d623a, whose wake stalled in the solver at tt, and
 e87461a, whose global 1 TOhm shunt lost the drift and code-step operating points.
 
+The clean-clone run of 6a84254, with the present VDDD power-on reset, passed on 2026-12-26 but
+took 2165 s (36.1 minutes), past the specification's 30 minutes, and 14,272 CPU seconds, the
+sign-off 2088 s and 14,062. Its results were those of the run of 7af163b but for the supply
+currents, which it gave as in README section 3 (71.9 nA disabled at fast). Every span of its
+runs was 20 to 43% longer than in the run of 7af163b, those of the trim search, drift, vref27
+and model benches among them, which do not hold the reset. Run side by side on the same machine
+afterwards, the hold and startup testbenches at tt took 175 and 160 s with the present reset and
+169 and 161 s with the earlier one. The machine was therefore slower, and the reset added about
+4% to the hold testbench.
+
 The sign-off's CPU time misses the aim of about 7,000 s, which would leave a 2-core machine room
 in CI's 120 minutes for the drawn amplifiers. At 11,040 s it needs about 92 minutes on 2 cores.
 The spans of its runs in the run of 7af163b, which add up to about 11,000 s, are given in the
