@@ -588,8 +588,8 @@ def test_iq_disabled_sign(tmp_path, disabled, passes):
     iq_table(tmp_path / "iq.txt", time, current, enable, digital=digital)
     result = run(tmp_path, "iq")
     if passes:
-        found = figures(result)
-        assert found["idd_off_na"] == pytest.approx(disabled * 1e9, rel=1e-6)
+        assert figures(result) == pytest.approx({"idd_ua": 50.3, "idd_off_na": disabled * 1e9,
+                                                 "idd_vddd_ua": 0.3, "idd_off_vddd_na": 0.0}, rel=1e-6)
     else:
         assert_fails(result)
         assert "disabled current" in result.stderr

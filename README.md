@@ -338,8 +338,10 @@ e87461a, whose global 1 TOhm shunt lost the drift and code-step operating points
 
 The clean-clone run of 6a84254, with the present VDDD power-on reset, passed on 2026-12-26 but
 took 2165 s (36.1 minutes), past the specification's 30 minutes, and 14,272 CPU seconds, the
-sign-off 2088 s and 14,062. Its results were those of the run of 7af163b but for the supply
-currents, which it gave as in README section 3 (71.9 nA disabled at fast). Every span of its
+sign-off 2088 s and 14,062. Its verdicts were those of the run of 7af163b: amber_ref.toml ended
+SIGNOFF OPEN with bjt2_leakage alone open, the four planted faults were caught, and both array
+configurations ended SIGNOFF PASS. Its figures were compared with section 3 for the supply
+currents only, which it gave as there (71.9 nA disabled at fast). Every span of its
 runs was 20 to 43% longer than in the run of 7af163b, those of the trim search, drift, vref27
 and model benches among them, which do not hold the reset. Run side by side on the same machine
 afterwards, the hold and startup testbenches at tt took 175 and 160 s with the present reset and
