@@ -53,6 +53,11 @@ RENM  vdd  enm  1k
 XMID  vdd 0 enm vref_middle code0 code1 code2 code3 code4 code5 code6 amber_core
 CLM   vref_middle 0 2p
 
+* A 1 TOhm shunt from every node to ground in place of the configuration's
+* 100 TOhm. With 100 TOhm this run stalled in one CI run, at slow with VDDD
+* late, at 11.9 us.
+.option rshunt=1e12
+
 .option method=gear
 
 * ngspice cuts the truncation tolerance to 1 for a deck with XSPICE devices,

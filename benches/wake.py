@@ -66,20 +66,21 @@ def main():
         return 2
 
     try:
+        # Both decks run with a 1 TOhm node shunt in place of the configuration's
+        # 100 TOhm. With 100 TOhm the wake at tt stalled in one CI run, on the
+        # EN rise after the 10 us low pulse, where the start-up sink's joints
+        # float, and with 1 TOhm it ran; the operating point takes the same
+        # shunt so that the two VREFs compare.
+        shunt = ".option rshunt=1e12\n"
+
         # VREF of the core at code 44, EN high, on its own
         # KLU lost this operating point at some crossings, where Sparse finds it.
-        op = deck(OP_DECK, corner + [CORE])
+        op = deck(OP_DECK, corner + [CORE], shunt)
         run_first_that_runs(folder, "wake_op", [("under KLU", op), ("under Sparse", under_sparse("wake_op", op))])
 
         # the macro, the register's write and three wakes
-        # With the configuration's 100 TOhm node shunt one clean clone's wake
-        # stalled in a dummy npn13G2 on an EN edge, and a 1 TOhm shunt ran it.
-        wake = deck(WAKE_DECK, corner + [CORE, bridge(folder), MACRO])
-        run_first_that_runs(folder, "wake", [
-            ("under KLU", wake),
-            ("under KLU with a 1 TOhm node shunt", deck(WAKE_DECK, corner + [CORE, bridge(folder), MACRO],
-                                                         ".option rshunt=1e12\n")),
-            ("under Sparse", under_sparse("wake", wake))])
+        wake = deck(WAKE_DECK, corner + [CORE, bridge(folder), MACRO], shunt)
+        run_first_that_runs(folder, "wake", [("under KLU", wake), ("under Sparse", under_sparse("wake", wake))])
 
         figures = figures_wake(folder, argparse.Namespace(window=WAKE_WINDOW))
     except (BenchError, MeasureError, TableError, OSError) as error:

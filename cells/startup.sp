@@ -13,7 +13,9 @@ XMS   SN PG  VDD VDD sg13_hv_pmos w=4u   l=8u
 * weak sink, 0.2 to 0.6 uA over corners, well below the unit current
 * The long devices keep their gates at VDD and the switch sits at the foot.
 * Gated by ENH, their large gate area lifted the floating inner nodes far
-* above VDD on each EN edge and stalled the solver.
+* above VDD on each EN edge and stalled the solver. In power-down the stack
+* still stands at zero gate drive and its joints hang on leakage, and the
+* solver still lifts them above VDD on an EN rise (see the failure notes).
 XMW1  SN VDD W1  VSS sg13_hv_nmos w=0.3u l=50u
 XMW2  W1 VDD W2  VSS sg13_hv_nmos w=0.3u l=50u
 XMW3  W2 VDD W3  VSS sg13_hv_nmos w=0.3u l=50u

@@ -304,8 +304,13 @@ options = "reltol=1e-4 klu rshunt=1e14"`), because with the tree's 254 switches 
 under Sparse cost 4.7 times as much as before. Without the shunt, KLU lost the operating point
 in a few runs of every clean clone, with a dummy npn13G2 named as the trouble; with it, VREF
 moved by under 1 uV and the margins by under 0.003 degree in the runs made again. One clean
-clone's wake still stalled in a dummy on an EN edge, which a 1 TOhm shunt ran, so the wake
-testbench runs a stalled wake again with 1 TOhm and then under Sparse, and says so. 1 TOhm for
+clone's wake still stalled in a dummy on an EN edge, which a 1 TOhm shunt ran. The wake
+testbench and its operating point at code 44, and the power-up testbench, therefore run with
+1 TOhm, since the wake at tt and the power-up at slow with VDDD late stalled with 100 TOhm in
+the CI run of 84d8503, where the joints of the start-up sink's stack float (*The start-up
+sink's floating stack*, doc/failures). signoff voids a run whose output holds an ngspice error
+line, and a retry's line quotes the first attempt's error, so a wake that stalls with "Timestep
+too small" and runs again under Sparse still leaves its rows unmeasured. 1 TOhm for
 every bench lost the operating points of the drift and code-step testbenches (*Operating points
 under KLU, and the time of the sign-off*, doc/failures). ngspice runs no noise analysis under
 KLU, so the noise testbench and the model's noise point keep Sparse. Where KLU still finds no
