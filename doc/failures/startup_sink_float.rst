@@ -43,21 +43,31 @@ Four repairs of the stack were tried outside CI and dropped.
 - The stack as it is, with a 10 fF capacitor from each joint to VSS. The joints then reached
   6.2 V at most, against 23.6 V with 1 fF, and the wake at tt ran without the FMA routines.
   A clean-clone CI run, stopped before its end, lost the operating point of the PSRR testbench
-  at slow_hot, where gmin stepping had passed before. A capacitor carries no current at DC but
-  adds entries to the matrix and so changes KLU's ordering; that this caused the loss is likely,
-  not shown.
+  at slow_hot, where gmin stepping had passed before.
 - The stack as it is, with a contacted diffusion of 5 um2 at either end of each device, about
   9 fF of junction at each joint at zero bias. W5 still reached 34.2 V and W1 to W4 4.75 V on
   the first EN rise at tt. A clean-clone CI run, stopped before its end, lost the operating
   point of the drift testbench at tt and 3.0 V, and the start-up testbench stalled at slow and
   at the crossing of the sign-off.
 
-Each change to the start-up moved the solver's stalls to other runs: the place of a stall
+Each change to the start-up was followed by solver stalls in other runs. The place of a stall
 moves with the last digits of the arithmetic, and the stack's joints are one of several places
 where the solver strays. The stack is therefore as it was, and its joints still float in
 power-down. The wake testbench, its operating point at code 44, and the power-up testbench now
 run with a 1 TOhm shunt from every node to ground in place of the configuration's 100 TOhm,
 which ran the stalled wake at tt without the FMA routines.
+
+The clean-clone CI run of this state (3a7f08f) measured the wake and power-up rows at every
+corner, but lost the operating points at slow_hot of the PSRR testbench, the trim range
+testbench and the trim stability run at code 0, as the run with 10 fF at the joints had lost the
+first; those decks and every cell they hold are those of 84d8503 but for comments. The extracted res_array netlist of that clone lists its
+devices in another order than the checkout where the work is done (build/netlists/res_array.spice
+differs between clones, and is the same on every ``make layout`` within one clone, whatever
+PYTHONHASHSEED is). With the checkout's netlist the same PSRR run finds its operating point. So
+every clean clone draws its own order, and with it its own set of solver stalls; what sets the
+order was not found. The stalls of the three clean-clone runs above may therefore come from
+their clones' orders as much as from the repairs; those of the first repair came from the
+checkout's own order.
 
 All runs are on the schematic of every block but the arrays, which are extracted, with
 ``signoff sim`` or with ngspice alone on a stalled run's deck.

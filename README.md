@@ -353,6 +353,14 @@ afterwards, the hold and startup testbenches at tt took 175 and 160 s with the p
 169 and 161 s with the earlier one. The machine was therefore slower, and the reset added about
 4% to the hold testbench.
 
+The clean-clone run of 3a7f08f on 2026-12-27, with the wake and power-up testbenches on a 1 TOhm
+shunt, failed: its spec check lost the operating points at slow_hot of the psrr, trim_range and
+stability_trim (code 0) runs, whose decks and cells are those of 84d8503 but for comments, and
+measured every wake and power-up row. The extracted res_array netlist lists its devices in an
+order of its own in each clone, and with the order of the checkout where the work is done the
+same psrr run found its operating point (*The start-up sink's floating stack*, doc/failures).
+Its faults check and total times were not read before this commit.
+
 The sign-off's CPU time misses the aim of about 7,000 s, which would leave a 2-core machine room
 in CI's 120 minutes for the drawn amplifiers. At 11,040 s it needs about 92 minutes on 2 cores.
 The spans of its runs in the run of 7af163b, which add up to about 11,000 s, are given in the
